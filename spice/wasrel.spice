@@ -1,0 +1,19 @@
+* wasrel: the oscillator macro
+
+.subckt wasrel vdd vss iref vref pd trim0 trim1 trim2 trim3 trim4 en clk_raw clk
+
+* BIAS
+xbias iref vbp vbpc pd pdb vdd vss wasrel_bias
+
+* CORE
+xcore vbp vbpc trim0 trim1 trim2 trim3 trim4 vref g_a r_a g_b r_b s r pd pdb vdd vss wasrel_core
+
+* LATCH, PHASES AND OUTPUT
+xlatch s r pd q g_a r_a g_b r_b vdd vss wasrel_latch
+xoutbuf q en clk_raw clk vdd vss wasrel_outbuf
+
+* REFERENCE DECOUPLING
+* 1 pF against the 1 kOhm source holds vref through the comparators' kickback at each crossing.
+xcvref vref vss cap_cmim w=26u l=26u m=1
+
+.ends wasrel

@@ -1,0 +1,18 @@
+* wasrel_core: mirror output branches, timing stage and both comparators
+
+.subckt wasrel_core vbp vbpc t0 t1 t2 t3 t4 vref g_a r_a g_b r_b s r pd pdb vdd vss
+
+* MIRROR OUTPUT BRANCHES
+* One branch a ramp, both on the same trim code; they sit interleaved in the drawn core.
+xmirror_a vbp vbpc t0 t1 t2 t3 t4 ia pd vdd vss wasrel_mirror
+xmirror_b vbp vbpc t0 t1 t2 t3 t4 ib pd vdd vss wasrel_mirror
+
+* TIMING STAGE
+xtiming ia ib ramp_a ramp_b g_a r_a g_b r_b vss wasrel_timing
+
+* COMPARATORS
+* Ramp a resets the latch and ramp b sets it, so ramp b charges first after power-down.
+xcomp_a ramp_a vref r vbp pd pdb vdd vss wasrel_comp
+xcomp_b ramp_b vref s vbp pd pdb vdd vss wasrel_comp
+
+.ends wasrel_core

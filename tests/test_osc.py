@@ -1,0 +1,108 @@
+import numpy as np
+import pytest
+
+from conftest import square
+from wasrel import osc, powerup
+from wasrel.waves import WaveError
+
+NS = 1e-9
+
+
+def clock_edges(first_rise, periods, duty):
+    """Alternating rise and fall times for the given cycle lengths and duty cycle."""
+    edges, rise = [], first_rise
+    for period in periods:
+        edges += [rise, rise + duty * period]
+        rise += period
+    return edges
+
+
+def waves_for(raw_edges, clk_edges, current=-200e-6):
+    time_raw, raw = square(raw_edges, 0.0)
+    time_clk, clk = square(clk_edges, 0.0)
+    time = np.union1d(time_raw, time_clk)
+    return {
+        "time": time,
+        "v(clk_raw)": np.interp(time, time_raw, raw),
+        "v(clk)": np.interp(time, time_clk, clk),
+        "i(vdd)": np.full(time.size, current),
+        "i(viref)": np.full(time.size, 10e-6),
+    }
+
+
+def test_settled_clock_known_answer():
+    periods = [30 * NS, 24 * NS, 20.4 * NS] + [20 * NS] * 12
+    edges = clock_edges(60 * NS, periods, 0.4)
+    figures = osc.figures(waves_for(edges, edges), 1.2, 20 * NS)
+    assert figures["freq_mhz"] == pytest.approx(50.0, rel=1e-6)
+    assert figures["duty_pct"] == pytest.approx(40.0, rel=1e-4)
+    assert figures["idd_ua"] == pytest.approx(200.0)
+    assert figures["iref_ua"] == pytest.approx(10.0)
+    # The 20.4 ns cycle is the first within 3 %; it ends at 60 + 30 + 24 + 20.4 ns.
+    assert figures["wake_ns"] == pytest.approx(60 + 30 + 24 + 20.4 - 20, rel=1e-6)
+    # The narrowest pulse is a settled 8 ns high time.
+    assert figures["min_pulse_pct"] == pytest.approx(40.0, rel=1e-3)
+
+
+def test_duty_tells_rising_from_falling_edges():
+    edges = clock_edges(60 * NS, [20 * NS] * 12, 0.4)
+    inverted = [60 * NS - 12 * NS] + edges
+    high = osc.figures(waves_for(edges, edges), 1.2, 20 * NS)["duty_pct"]
+    low = osc.figures(waves_for(edges, inverted), 1.2, 20 * NS)["duty_pct"]
+    assert high == pytest.approx(40.0, rel=1e-4)
+    assert low == pytest.approx(60.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("runt_on", ["v(clk_raw)", "v(clk)"])
+def test_narrowest_pulse_found_on_either_output(runt_on):
+    edges = clock_edges(60 * NS, [20 * NS] * 12, 0.5)
+    runt = edges[:4] + [edges[4], edges[4] + 3 * NS] + edges[6:]
+    raw, clk = (runt, edges) if runt_on == "v(clk_raw)" else (edges, runt)
+    figures = osc.figures(waves_for(raw, clk), 1.2, 20 * NS)
+    assert figures["min_pulse_pct"] == pytest.approx(15.0, rel=1e-3)
+
+
+def test_no_settled_cycle_fails():
+    periods = [16 * NS, 24 * NS] * 6
+    edges = clock_edges(60 * NS, periods, 0.5)
+    with pytest.raises(WaveError):
+        osc.figures(waves_for(edges, edges), 1.2, 20 * NS)
+
+
+def test_too_few_edges_fail():
+    edges = clock_edges(60 * NS, [20 * NS] * 4, 0.5)
+    with pytest.raises(WaveError):
+        osc.figures(waves_for(edges, edges), 1.2, 20 * NS)
+
+
+def test_post_script_fails_on_a_garbled_file(cases, capsys):
+    assert osc.main([str(cases / "garbled_wave.txt"), "--vdd", "1.2"]) == 1
+    assert "error" in capsys.readouterr().err
+
+
+def test_powerup_counts_from_supply_good_and_the_held_cycles():
+    ramp, vdd = 1000 * NS, 1.2
+    reference = ramp * 1.08 / vdd
+    raw = clock_edges(700 * NS, [22 * NS] * 10 + [20 * NS] * 30, 0.5)
+    por_release = 1020 * NS
+    raw_rises = [edge for edge in raw[::2] if edge > por_release]
+    first_clk = raw_rises[8]
+    clk = [edge for edge in raw if edge >= first_clk - 1e-15]
+    waves = waves_for(raw, clk)
+    waves["v(ready)"] = np.where(waves["time"] > first_clk - 10 * NS, 1.2, 0.0)
+    figures = powerup.figures(waves, vdd, ramp, por_release)
+    settled = [edge for edge in raw[::2] if edge >= reference]
+    cycles = np.diff(settled)
+    first = next(k for k, cycle in enumerate(cycles) if abs(cycle / (20 * NS) - 1) <= 0.03)
+    assert figures["start_ns"] == pytest.approx((settled[first + 1] - reference) / NS, rel=1e-6)
+    assert figures["held_cycles"] == 8
+    assert figures["early_clk_edges"] == 0
+    assert figures["ready_high"] == 1
+
+
+def test_powerup_below_supply_good_fails():
+    edges = clock_edges(60 * NS, [20 * NS] * 12, 0.5)
+    waves = waves_for(edges, edges)
+    waves["v(ready)"] = np.zeros(waves["time"].size)
+    with pytest.raises(WaveError):
+        powerup.figures(waves, 1.0, 1000 * NS, 1020 * NS)

@@ -1,0 +1,1 @@
+"""Measurement and estimation code for the Wasrel oscillator benches."""

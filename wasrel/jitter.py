@@ -1,0 +1,246 @@
+"""Period jitter estimate from .noise: comparator, current-source and reset noise over the ramp slope.
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is
+an estimate. Each half period adds three independent terms: the comparator's input noise at the crossing,
+the mirror current's noise integrated over the ramp, and the kT/C left on the ramp when its reset opens.
+"""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from wasrel.waves import WaveError, read_wrdata, signal
+
+HALF_PERIOD = 1 / 96e6
+F_LOW, F_HIGH = 1e4, 1e11     # a 100 us record up to well past every pole
+POINTS_PER_DECADE = 40
+CELLS = ["wasrel_bias", "wasrel_mirror", "wasrel_timing", "wasrel_comp", "wasrel_latch", "wasrel_outbuf"]
+
+
+class JitterError(Exception):
+    """A noise run that failed or gave no usable spectrum."""
+
+
+def integrate(frequency, density):
+    """Integral of a power spectral density (unit^2/Hz) over frequency, trapezoidal."""
+    frequency = np.asarray(frequency, float)
+    density = np.asarray(density, float)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise JitterError("frequency points must rise")
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise JitterError("a noise density is negative or not finite")
+    return float(np.trapezoid(density, frequency))
+
+
+def charge_variance(frequency, current_density, interval=HALF_PERIOD):
+    """Variance of the charge that a noise current delivers over one interval (C^2).
+
+    The interval integral weights the current's density by (sin(pi f T) / (pi f))^2, which gives
+    S T / 2 for white noise of one-sided density S.
+    """
+    frequency = np.asarray(frequency, float)
+    weight = (np.sin(np.pi * frequency * interval) / (np.pi * frequency)) ** 2
+    return integrate(frequency, np.asarray(current_density, float) * weight)
+
+
+def period_jitter(comparator_v, slope, charge_c, current, reset_v):
+    """Period jitter in s from rms figures of one half period: comparator and reset noise in V,
+    charge noise in C, ramp slope in V/s and ramp current in A. Two independent halves make a period."""
+    for name, value in (("slope", slope), ("current", current)):
+        if not value > 0:
+            raise JitterError(f"{name} must be positive, got {value}")
+    half = (comparator_v / slope) ** 2 + (charge_c / current) ** 2 + (reset_v / slope) ** 2
+    return math.sqrt(2 * half)
+
+
+# DECKS
+def common(header, netlist):
+    return f".include {header}\n.include {netlist}\n"
+
+
+SINK = """
+vbench vdd_bench 0 {vdd}
+iref_feed vdd_bench sink_gate 10u
+xsink_diode sink_gate sink_gate 0 0 sg13_lv_nmos w=4u l=2u ng=2
+xsink_out iref sink_gate 0 0 sg13_lv_nmos w=4u l=2u ng=2
+vdd vdd 0 {vdd}
+vpd pd 0 0
+xbias iref vbp vbpc pd pdb vdd 0 wasrel_bias
+"""
+
+TRIM16 = "vt4 t4 0 {vdd}\nvt3 t3 0 0\nvt2 t2 0 0\nvt1 t1 0 0\nvt0 t0 0 0\n"
+
+
+def comparator_deck(head):
+    return f"""* jitter: comparator noise at the trip point
+{head}{SINK}
+vinm inm 0 0.4
+vinp inp 0 dc 0.4 ac 1
+xcomp inp inm out vbp pd pdb vdd 0 wasrel_comp
+xlatch_load 0 out 0 0 sg13_lv_nmos w=1.5u l=0.13u
+.control
+set num_threads=1
+ac dec 10 1e4 1e5
+let gain = mag(v(xcomp.d1, xcomp.d2))
+let gain0 = gain[0]
+echo "gain = $&gain0"
+noise v(xcomp.d1, xcomp.d2) vinp dec {POINTS_PER_DECADE} {F_LOW} {F_HIGH}
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata comparator_noise.txt onoise_spectrum
+.endc
+.end
+"""
+
+
+def current_deck(head):
+    return f"""* jitter: mirror output current noise, code 16, output held at 0.6 V
+{head}{SINK}{TRIM16}
+xmirror vbp vbpc t0 t1 t2 t3 t4 out pd vdd 0 wasrel_mirror
+vsense out hold 0
+vhold hold 0 dc 0.6 ac 1
+hsense sensed 0 vsense 1
+rsensed sensed 0 1meg
+.control
+set num_threads=1
+op
+let current = i(vsense)
+echo "current = $&current"
+noise v(sensed) vhold dec {POINTS_PER_DECADE} {F_LOW} {F_HIGH}
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata current_noise.txt onoise_spectrum
+.endc
+.end
+"""
+
+
+def ramp_deck(head):
+    return f"""* jitter: ramp slope, and reset noise on the ramp with its reset switch closed
+{head}{SINK}{TRIM16}
+xmirror_a vbp vbpc t0 t1 t2 t3 t4 ia pd vdd 0 wasrel_mirror
+xmirror_b vbp vbpc t0 t1 t2 t3 t4 ib pd vdd 0 wasrel_mirror
+vga g_a 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0)
+vra r_a 0 pwl(0 {{vdd}} 0.9n {{vdd}} 0.95n 0)
+vgb g_b 0 {{vdd}}
+vrb r_b 0 dc {{vdd}} ac 1
+xtiming ia ib ramp_a ramp_b g_a r_a g_b r_b 0 wasrel_timing
+.control
+set num_threads=1
+tran 10p 10n
+meas tran low when v(ramp_a)=0.15 rise=1
+meas tran high when v(ramp_a)=0.25 rise=1
+let slope = 0.1 / (high - low)
+echo "slope = $&slope"
+noise v(ramp_b) vrb dec {POINTS_PER_DECADE} {F_LOW} {F_HIGH}
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata reset_noise.txt onoise_spectrum
+.endc
+.end
+"""
+
+
+# RUNS
+def run_deck(folder, name, text, spiceinit):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    if spiceinit.is_file():
+        (folder / ".spiceinit").write_text(spiceinit.read_text())
+    with (folder / f"{name}.log").open("w") as log:
+        done = subprocess.run([os.environ.get("NGSPICE", "ngspice"), "-b", f"{name}.sp"], cwd=folder,
+                              stdout=log, stderr=subprocess.STDOUT)
+    output = (folder / f"{name}.log").read_text()
+    if done.returncode != 0:
+        raise JitterError(f"ngspice failed on {folder / name}.sp (exit {done.returncode})")
+    return output
+
+
+def printed(output, name):
+    """Value of an 'name = number' line that a deck echoed; a missing or unparsed one fails."""
+    for line in output.splitlines():
+        key, _, value = line.partition("=")
+        if key.strip() == name:
+            try:
+                number = float(value)
+            except ValueError:
+                break
+            if math.isfinite(number):
+                return number
+            break
+    raise JitterError(f"no number printed for {name}")
+
+
+def spectrum(path):
+    try:
+        waves = read_wrdata(path)
+        return signal(waves, "frequency"), signal(waves, "onoise_spectrum") ** 2
+    except WaveError as error:
+        raise JitterError(str(error)) from None
+
+
+def estimate(folder, header, netlist, spiceinit):
+    """Components and total of the period jitter for one netlist, in s."""
+    head = common(header, netlist)
+    comparator = run_deck(folder, "comparator", comparator_deck(head), spiceinit)
+    current = run_deck(folder, "current", current_deck(head), spiceinit)
+    ramp = run_deck(folder, "ramp", ramp_deck(head), spiceinit)
+
+    gain = printed(comparator, "gain")
+    if not gain > 0:
+        raise JitterError(f"comparator first-stage gain is {gain}")
+    comparator_v = math.sqrt(integrate(*spectrum(folder / "comparator_noise.txt"))) / gain
+    charge_c = math.sqrt(charge_variance(*spectrum(folder / "current_noise.txt")))
+    reset_v = math.sqrt(integrate(*spectrum(folder / "reset_noise.txt")))
+    slope = printed(ramp, "slope")
+    ramp_current = printed(current, "current")
+    return {
+        "comparator": comparator_v / slope,
+        "current": charge_c / ramp_current,
+        "reset": reset_v / slope,
+        "period": period_jitter(comparator_v, slope, charge_c, ramp_current, reset_v),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--schematic-dir", default="build/netlist", help="folder of the schematic netlists")
+    args = parser.parse_args(argv)
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        configured = Path(os.environ["SIGNOFF_NETLIST"])
+        work = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        print(f"error: {missing} is not set; the jitter bench runs under signoff", file=sys.stderr)
+        return 2
+    spiceinit = header.with_name(".spiceinit")
+    schematic = work / "schematic.spice"
+    try:
+        parts = [Path(args.schematic_dir, f"{cell}.spice") for cell in CELLS]
+        missing = [str(part) for part in parts if not part.is_file()]
+        if missing:
+            raise JitterError(f"no schematic netlist {', '.join(missing)}; run make")
+        schematic.write_text("".join(part.read_text() for part in parts))
+        results = {"": estimate(work / "configured", header, configured, spiceinit),
+                   "_schematic": estimate(work / "schematic", header, schematic, spiceinit)}
+    except JitterError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for suffix, figures in results.items():
+        if not suffix:
+            for part in ("comparator", "current", "reset"):
+                print(f"{part}_ps = {figures[part] * 1e12:.4g}")
+        print(f"period_jitter{suffix}_ps = {figures['period'] * 1e12:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,119 @@
+"""Clock figures of the whole-oscillator benches, from the waveforms their decks write."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from wasrel.waves import WaveError, average, crossings, edges, read_wrdata, signal
+
+SETTLED_CYCLES = 8      # cycles averaged for the settled period, at the end of the run
+WAKE_TOLERANCE = 0.03   # a cycle within 3% of the settled period counts as woken
+
+
+def settled_period(rises):
+    """Mean period of the last SETTLED_CYCLES cycles between rising edges."""
+    if rises.size < SETTLED_CYCLES + 1:
+        raise WaveError(f"{rises.size} rising edges, {SETTLED_CYCLES + 1} needed for the settled period")
+    return float((rises[-1] - rises[-1 - SETTLED_CYCLES]) / SETTLED_CYCLES)
+
+
+def duty(time, values, level):
+    """High time over period, in percent, over the last SETTLED_CYCLES whole cycles."""
+    rises = crossings(time, values, level, True)
+    falls = crossings(time, values, level, False)
+    if rises.size < SETTLED_CYCLES + 1:
+        raise WaveError(f"{rises.size} rising edges, {SETTLED_CYCLES + 1} needed for the duty cycle")
+    start, stop = rises[-1 - SETTLED_CYCLES], rises[-1]
+    high = 0.0
+    for rise in rises[-1 - SETTLED_CYCLES:-1]:
+        after = falls[falls > rise]
+        if after.size == 0:
+            raise WaveError("a rising edge has no falling edge after it")
+        high += after[0] - rise
+    return 100.0 * high / (stop - start)
+
+
+def wake_time(rises, reference, period):
+    """Time from reference to the end of the first cycle, begun after it, within WAKE_TOLERANCE of period."""
+    rises = rises[rises >= reference]
+    cycles = np.diff(rises)
+    good = np.nonzero(np.abs(cycles / period - 1.0) <= WAKE_TOLERANCE)[0]
+    if good.size == 0:
+        raise WaveError("no cycle comes within tolerance of the settled period")
+    return float(rises[good[0] + 1] - reference)
+
+
+def narrowest_pulse(time, values, level, after):
+    """Narrowest interval between successive edges after a time, high or low.
+
+    The interval before the first edge and the one after the last are not pulses.
+    """
+    times, _ = edges(time, values, level)
+    times = times[times > after]
+    if times.size < 2:
+        raise WaveError("fewer than two edges, no pulse to measure")
+    return float(np.min(np.diff(times)))
+
+
+def supply_current(time, current, rises):
+    """Average current drawn from a source over the settled whole cycles, positive when drawn."""
+    return -average(time, current, rises[-1 - SETTLED_CYCLES], rises[-1])
+
+
+def figures(waves, vdd, release):
+    time = signal(waves, "time")
+    clk = signal(waves, "v(clk)")
+    clk_raw = signal(waves, "v(clk_raw)")
+    level = vdd / 2
+
+    rises = crossings(time, clk, level, True)
+    period = settled_period(rises)
+    raw_rises = crossings(time, clk_raw, level, True)
+    raw_period = settled_period(raw_rises)
+    pulse = min(narrowest_pulse(time, clk_raw, level, release), narrowest_pulse(time, clk, level, release))
+
+    return {
+        "freq_mhz": 1e-6 / period,
+        "duty_pct": duty(time, clk, level),
+        "idd_ua": 1e6 * supply_current(time, signal(waves, "i(vdd)"), raw_rises),
+        "iref_ua": 1e6 * average(time, signal(waves, "i(viref)"), raw_rises[-1 - SETTLED_CYCLES], raw_rises[-1]),
+        "wake_ns": 1e9 * wake_time(rises, release, period),
+        "min_pulse_pct": 100.0 * pulse / raw_period,
+    }
+
+
+def run_post(figure_function, default_wave, description, argv, extra_arguments=()):
+    """Command-line wrapper shared by the post scripts: read a wave, print 'name = value' lines."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("wave", nargs="?", help=f"wrdata file (default: {default_wave} in $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, default=None, help="supply in V (default: $SIGNOFF_VDD)")
+    for flag, options in extra_arguments:
+        parser.add_argument(flag, **options)
+    args = parser.parse_args(argv)
+    try:
+        wave = args.wave or Path(os.environ["SIGNOFF_DIR"]) / default_wave
+        vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"error: {missing} is not set and was not given", file=sys.stderr)
+        return 2
+    try:
+        results = figure_function(read_wrdata(wave), vdd, args)
+    except WaveError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def main(argv=None):
+    release = ("--release", dict(type=float, default=20.025e-9, help="power-down release time in s"))
+    return run_post(lambda waves, vdd, args: figures(waves, vdd, args.release),
+                    "osc_wave.txt", "Clock figures of the osc bench.", argv, [release])
+
+
+if __name__ == "__main__":
+    sys.exit(main())
