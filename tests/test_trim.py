@@ -55,12 +55,24 @@ def test_trim_without_signoff_environment_fails(monkeypatch):
     assert trim.main([]) == 2
 
 
-def test_fixture_gets_the_root_and_needs_the_counter(tmp_path):
-    (tmp_path / "benches").mkdir()
-    (tmp_path / "benches/fixture.spice").write_text('sim_args=["$ROOT/build/wakeup/wasrel_wakeup.vvp"]\n')
+def test_fixture_names_the_counter_by_its_link_and_needs_it(tmp_path):
+    root = tmp_path / "Root.AbC"    # capitals, which ngspice would lower-case in an absolute path
+    (root / "benches").mkdir(parents=True)
+    (root / "benches/fixture.spice").write_text('sim_args=["$ROOT/build/wakeup/wasrel_wakeup.vvp"]\n')
     with pytest.raises(trim.TrimError):
-        trim.fixture(tmp_path)
+        trim.fixture(root)
+    (root / "build/wakeup").mkdir(parents=True)
+    (root / "build/wakeup/wasrel_wakeup.vvp").write_text("")
+    text = trim.fixture(root)
+    assert text == 'sim_args=["counter.vvp"]\n'
+    assert text == text.lower()
+
+
+def test_fixture_with_another_root_path_fails(tmp_path):
+    (tmp_path / "benches").mkdir()
     (tmp_path / "build/wakeup").mkdir(parents=True)
     (tmp_path / "build/wakeup/wasrel_wakeup.vvp").write_text("")
-    assert "$ROOT" not in trim.fixture(tmp_path)
-    assert str(tmp_path) in trim.fixture(tmp_path)
+    (tmp_path / "benches/fixture.spice").write_text(
+        'sim_args=["$ROOT/build/wakeup/wasrel_wakeup.vvp"]\n.include $ROOT/other.spice\n')
+    with pytest.raises(trim.TrimError):
+        trim.fixture(tmp_path)

@@ -83,13 +83,24 @@ def trim_levels(code, vdd):
     return [vdd * ((code >> bit) & 1) for bit in range(5)]
 
 
+COUNTER = "build/wakeup/wasrel_wakeup.vvp"
+COUNTER_LINK = "counter.vvp"    # in each run folder; ngspice lower-cases the deck, and a root may hold capitals
+
+
 def fixture(root):
-    """The benches' fixture with $ROOT filled in, which signoff does for decks but not for commands."""
+    """The benches' fixture for a command run, the counter named by its link in the run folder.
+
+    signoff fills in $ROOT for decks, not for commands. ngspice lower-cases the sim_args string, so an
+    absolute path with capitals names no file, and the Icarus shim then hangs instead of failing.
+    """
     text = Path(root, "benches/fixture.spice").read_text()
-    counter = Path(root, "build/wakeup/wasrel_wakeup.vvp")
+    counter = Path(root, COUNTER)
     if not counter.is_file():
         raise TrimError(f"no compiled counter {counter}; run make")
-    return text.replace("$ROOT", str(root))
+    text = text.replace(f"$ROOT/{COUNTER}", COUNTER_LINK)
+    if "$ROOT" in text:
+        raise TrimError("benches/fixture.spice names $ROOT for more than the counter")
+    return text
 
 
 def deck_text(header, netlist, root, code, vdd, temp):
@@ -137,6 +148,9 @@ class Runner:
         folder = self.work / f"code{code}_{vdd:g}V_{temp:g}C"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "run.sp").write_text(deck_text(self.header, self.netlist, self.root, code, vdd, temp))
+        link = folder / COUNTER_LINK
+        if not link.is_symlink():
+            link.symlink_to(Path(self.root, COUNTER).resolve())
         if self.spiceinit.is_file():
             (folder / ".spiceinit").write_text(self.spiceinit.read_text())
         with (folder / "run.log").open("w") as log:
