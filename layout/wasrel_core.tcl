@@ -1,0 +1,534 @@
+# DEVICE SIZES
+set mirror_unit_w     0.5     ;# one mirror unit finger, base and cascode
+set mirror_base_l     1.0
+set mirror_casc_l     0.3
+set mirror_switch_w   0.3     ;# MSEL and MOFF
+set mirror_switch_l   0.13
+set mirror_pd_w       0.15    ;# MPDO
+set mirror_pd_l       0.13
+
+set charge_w          6.0     ;# MCHA, MCHB
+set charge_nf         6
+set charge_l          0.13
+set discharge_w       1.1     ;# MDSA, MDSB
+set discharge_l       0.13
+set park_switch_w     1.0     ;# MSWA, MSWB
+set park_switch_l     0.13
+set reset_w           2.0     ;# MRSA, MRSB
+set reset_nf          2
+set reset_l           0.13
+set ramp_cap_side     23.4    ;# XCRA, XCRB, square
+
+set comp_tail_w       24.0
+set comp_tail_nf      24
+set comp_tail_l       0.5
+set comp_pair_w       10.0    ;# M1, M2, drawn as 1 um fingers for the common centroid
+set comp_pair_nf      10
+set comp_pair_l       0.25
+set comp_load_w       0.5     ;# R1, R2
+set comp_load_l       9.0
+set comp_gain_w       2.0     ;# M5, M7
+set comp_gain_l       0.26
+set comp_pullup_w     4.0     ;# M6, M8
+set comp_pullup_nf    2
+set comp_pullup_l     0.26
+set comp_inv1p_w      1.0
+set comp_inv1n_w      2.0
+set comp_inv1n_nf     2
+set comp_inv2p_w      4.0
+set comp_inv2p_nf     2
+set comp_inv2n_w      1.0
+set comp_inv_l        0.13
+set comp_clamp_w      0.3     ;# MC1, MC2
+set comp_clamp_l      0.13
+
+# FLOORPLAN
+set axis 30.0
+set core_width 60.0
+
+# DRAWING HELPERS
+# Coordinates are in um on the 5 nm grid. Every via is one cut with 0.3 um pads on both metals.
+proc grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set left [grid [expr {min($x1, $x2)}]]
+    set right [grid [expr {max($x1, $x2)}]]
+    set bottom [grid [expr {min($y1, $y2)}]]
+    set top [grid [expr {max($y1, $y2)}]]
+    box values ${left}um ${bottom}um ${right}um ${top}um
+    paint $layer
+}
+
+proc pad {layer x y {half 0.15}} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+set via_metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
+
+proc via {cut x y} {
+    global via_metals
+    foreach metal [dict get $via_metals $cut] {
+        pad $metal $x $y
+    }
+    pad $cut $x $y 0.1
+}
+
+# via from metal1 up to metal N (2 to 5); the metals in between get 0.5 um pads (minimum area) along h or v
+proc stack {x y top {along h}} {
+    for {set level 1} {$level < $top} {incr level} {
+        via via$level $x $y
+        if {$level > 1} {
+            if {$along eq "h"} {
+                hwire metal$level [expr {$x - 0.25}] [expr {$x + 0.25}] $y
+            } else {
+                vwire metal$level $x [expr {$y - 0.25}] [expr {$y + 0.25}]
+            }
+        }
+    }
+}
+
+proc hwire {layer x1 x2 y {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc tag {name layer x y} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    label $name c $layer
+}
+
+# n-well and substrate ties: the diffusion, its contacts and the metal1 over them
+proc tap {kind x1 y1 x2 y2} {
+    if {$kind eq "n"} {
+        rect nsd $x1 $y1 $x2 $y2
+        rect nsc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    } else {
+        rect psd $x1 $y1 $x2 $y2
+        rect psc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    }
+    rect metal1 [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+}
+
+# KIT DEVICES
+# Each distinct device is generated once and placed by its own origin. A MOS is placed by the centre of
+# its diffusion, with its gate contacts on one side (s below, n above) strapped in metal1.
+set generated [dict create]
+
+proc generate {key generator params} {
+    global generated
+    if {![dict exists $generated $key]} {
+        box values 0 0 0 0
+        magic::gencell $generator scratch {*}$params
+        select cell scratch
+        dict set generated $key [instance list celldef]
+        delete
+    }
+    return [dict get $generated $key]
+}
+
+proc place {definition name x y} {
+    getcell $definition child 0 0 parent [grid $x]um [grid $y]um
+    identify $name
+}
+
+proc mos {name kind w l nf side x y} {
+    if {$side eq "s"} {
+        set contacts {topc 0 botc 1}
+    } else {
+        set contacts {topc 1 botc 0}
+    }
+    set definition [generate "$kind $w $l $nf $side" sg13g2::sg13_lv_$kind \
+        [list w $w l $l nf $nf guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0 {*}$contacts]]
+    set offset [expr {$w < 0.3 ? 0.135 : 0.095}]
+    if {$side eq "n"} {
+        set offset [expr {-$offset}]
+    }
+    place $definition $name $x [expr {$y - $offset}]
+}
+
+proc finger_pitch {w l} {
+    return [expr {$w < 0.3 ? $l + 0.44 : $l + 0.38}]
+}
+
+# x of source or drain contact k (0 to nf) of a MOS centred at x
+proc sd_x {x w l nf k} {
+    return [expr {$x + ($k - $nf / 2.0) * [finger_pitch $w $l]}]
+}
+
+# x of the gate contact of finger k (0 to nf - 1)
+proc gate_x {x w l nf k} {
+    return [expr {$x + ($k + 0.5 - $nf / 2.0) * [finger_pitch $w $l]}]
+}
+
+# y of the gate contact row
+proc gate_y {y w side} {
+    set reach [expr {$w < 0.3 ? 0.37 : $w / 2.0 + 0.22}]
+    return [expr {$side eq "s" ? $y - $reach : $y + $reach}]
+}
+
+# TRACKS
+# A track is a metal2 row at a given y. Segments are gathered per track and net and painted once, so
+# that two nets sharing a track are checked for spacing before anything is written.
+set segments [dict create]
+set track_y [dict create]
+
+proc on_track {track net x} {
+    global segments
+    dict lappend segments [list $track $net] $x
+}
+
+proc paint_tracks {} {
+    global segments track_y
+    set spans [dict create]
+    dict for {key xs} $segments {
+        lassign $key track net
+        set left [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+        set right [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+        if {$right - $left < 0.5} {
+            set middle [expr {($left + $right) / 2.0}]
+            set left [expr {$middle - 0.25}]
+            set right [expr {$middle + 0.25}]
+        }
+        dict lappend spans $track [list $left $right $net]
+        hwire metal2 $left $right [dict get $track_y $track]
+    }
+    dict for {track list} $spans {
+        set sorted [lsort -real -index 0 $list]
+        for {set i 1} {$i < [llength $sorted]} {incr i} {
+            lassign [lindex $sorted [expr {$i - 1}]] l1 r1 n1
+            lassign [lindex $sorted $i] l2 r2 n2
+            if {$l2 < $r1 + 0.21} {
+                error "track $track: $n1 and $n2 are closer than 0.21 um"
+            }
+        }
+    }
+}
+
+# VERTICAL METAL3
+# Each net that leaves a bank has one metal3 column; a landing puts a via2 on the net's track there.
+set column_x [dict create]
+set column_y [dict create]
+
+proc reach {net y} {
+    global column_y
+    dict lappend column_y $net $y
+}
+
+# a column may carry a net under another name (two vdd columns)
+proc land {column track {net ""}} {
+    global column_x track_y
+    if {$net eq ""} {
+        set net $column
+    }
+    set x [dict get $column_x $column]
+    set y [dict get $track_y $track]
+    on_track $track $net $x
+    via via2 $x $y
+    reach $column $y
+}
+
+proc paint_columns {} {
+    global column_x column_y
+    dict for {net ys} $column_y {
+        set x [dict get $column_x $net]
+        vwire metal3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+    }
+}
+
+# MIRROR ARRAY
+# Five banks, each a row of base pairs (gate contacts below, sharing their vdd sources) under a row of
+# cascode pairs (gate contacts above). Every column is one pair of unit fingers of one net, branch a
+# and b alternate, and each row ends in dummies tied to vdd. Between the two rows run the metal2
+# tracks: vdd, the two mid nets, ia and ib; the cascode gate tracks of the legs run above.
+set base_pitch [finger_pitch $mirror_unit_w $mirror_base_l]
+set casc_pitch [finger_pitch $mirror_unit_w $mirror_casc_l]
+set column_pitch [expr {2 * $base_pitch}]
+set bank_pitch 4.3
+set track_offsets {vdd 0.0 mid_a 0.52 mid_b 1.04 out_a 1.56 out_b 2.08 gate_a 2.63 gate_b 3.15}
+set casc_offset 2.08
+set leg0_gap 0.51    ;# contact to contact across the diffusion break beside the leg-0 pair
+
+proc alternate {group count first} {
+    set sides [expr {$first eq "a" ? {a b} : {b a}}]
+    set columns {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend columns [list $group [lindex $sides [expr {$i % 2}]]]
+    }
+    return $columns
+}
+
+set banks [list \
+    [alternate base 18 a] \
+    [alternate base 18 b] \
+    [alternate base 18 a] \
+    [concat [alternate leg4 16 b] [alternate base 2 b]] \
+    [concat [alternate leg3 8 a] [alternate leg1 2 a] [alternate leg2 4 a] [alternate base 4 a]]]
+
+proc mid_net {group side} {
+    return "n${group}_$side"
+}
+
+proc gate_net {group side} {
+    return [expr {$group eq "base" ? "vbpc" : "c${group}_$side"}]
+}
+
+proc out_net {side} {
+    return [expr {$side eq "a" ? "ia" : "ib"}]
+}
+
+# column centres; the last bank leaves room at the axis for the two single leg-0 fingers
+proc column_centres {bank} {
+    global axis column_pitch base_pitch leg0_gap
+    set xs {}
+    for {set k 0} {$k < 18} {incr k} {
+        if {$bank < 4} {
+            lappend xs [expr {$axis + ($k - 8.5) * $column_pitch}]
+        } elseif {$k < 9} {
+            lappend xs [expr {$axis - 2 * $base_pitch - $leg0_gap - (8 - $k) * $column_pitch}]
+        } else {
+            lappend xs [expr {$axis + 2 * $base_pitch + $leg0_gap + ($k - 9) * $column_pitch}]
+        }
+    }
+    return $xs
+}
+
+proc mirror_bank {bank yb} {
+    global banks mirror_unit_w mirror_base_l mirror_casc_l base_pitch casc_pitch column_pitch
+    global track_offsets track_y casc_offset axis
+    set w $mirror_unit_w
+    set yc [expr {$yb + $casc_offset}]
+    foreach {name offset} $track_offsets {
+        dict set track_y b$bank.$name [expr {$yb + $offset}]
+    }
+    set xs [column_centres $bank]
+    set columns [lindex $banks $bank]
+    set base_gate_y [gate_y $yb $w s]
+    set casc_gate_y [gate_y $yc $w n]
+
+    # unit columns
+    set ties {}
+    foreach x $xs column $columns k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17} {
+        lassign $column group side
+        mos mb${bank}_$k pmos $w $mirror_base_l 2 s $x $yb
+        mos mc${bank}_$k pmos $w $mirror_casc_l 2 n $x $yc
+        set mid [mid_net $group $side]
+        set mid_y [dict get $track_y b$bank.mid_$side]
+        vwire metal1 $x [expr {$yb - 0.18}] $mid_y 0.26
+        via via1 $x $mid_y
+        on_track b$bank.mid_$side $mid $x
+        foreach dx [list [expr {-$casc_pitch}] $casc_pitch] {
+            vwire metal1 [expr {$x + $dx}] $mid_y [expr {$yc + 0.18}] 0.26
+            via via1 [expr {$x + $dx}] $mid_y
+            on_track b$bank.mid_$side $mid [expr {$x + $dx}]
+        }
+        set out_y [dict get $track_y b$bank.out_$side]
+        vwire metal1 $x $out_y [expr {$yc + 0.18}] 0.26
+        via via1 $x $out_y
+        on_track b$bank.out_$side [out_net $side] $x
+        foreach dx [list [expr {-$base_pitch}] $base_pitch] {
+            via via1 [expr {$x + $dx}] $yb
+            on_track b$bank.vdd vdd [expr {$x + $dx}]
+        }
+        set gate_track b$bank.gate_$side
+        set gate_track_y [dict get $track_y $gate_track]
+        if {$side eq "b"} {
+            vwire metal1 $x [expr {$casc_gate_y - 0.08}] $gate_track_y 0.26
+        }
+        via via1 $x $gate_track_y
+        on_track $gate_track [gate_net $group $side] $x
+        if {$bank < 4 || $k != 9} {
+            lappend ties [expr {$x - $base_pitch}]
+        }
+        if {$k == 17} {
+            lappend ties [expr {$x + $base_pitch}]
+        }
+    }
+
+    # the two single leg-0 fingers at the axis: base pair with its vdd source in the middle, two cascodes
+    if {$bank == 4} {
+        mos mb${bank}_leg0 pmos $w $mirror_base_l 2 s $axis $yb
+        hwire metal1 [lindex $xs 8] [lindex $xs 9] $base_gate_y 0.16
+        via via1 $axis $yb
+        on_track b$bank.vdd vdd $axis
+        lappend ties $axis
+        foreach side {b a} sign {-1 1} {
+            set xd [expr {$axis + $sign * $base_pitch}]
+            set xcasc [expr {$xd - $sign * $casc_pitch / 2.0}]
+            set xout [expr {$xd - $sign * $casc_pitch}]
+            mos mc${bank}_leg0$side pmos $w $mirror_casc_l 1 n $xcasc $yc
+            vwire metal1 $xd [expr {$yb - 0.18}] [expr {$yc + 0.18}] 0.26
+            set out_y [dict get $track_y b$bank.out_$side]
+            vwire metal1 $xout $out_y [expr {$yc + 0.18}] 0.26
+            via via1 $xout $out_y
+            on_track b$bank.out_$side [out_net $side] $xout
+        }
+    }
+
+    # n-well ties between the cascodes, fed by a metal1 stripe from the vdd sources below
+    foreach x $ties {
+        vwire metal1 $x [expr {$yb - 0.18}] [expr {$yc + 0.1}] 0.26
+        tap n [expr {$x - 0.15}] [expr {$yc - 0.25}] [expr {$x + 0.15}] [expr {$yc + 0.25}]
+    }
+
+    # dummies at both ends, every terminal on vdd
+    foreach sign {-1 1} edge [list [lindex $xs 0] [lindex $xs end]] {
+        set xtie [expr {$edge + $sign * $base_pitch}]
+        set xdummy [expr {$xtie + $sign * $base_pitch / 2.0}]
+        set xouter [expr {$xtie + $sign * $base_pitch}]
+        mos mbd${bank}_[expr {$sign + 1}] pmos $w $mirror_base_l 1 s $xdummy $yb
+        hwire metal1 [expr {$xdummy - $sign * 0.45}] [expr {$xouter + $sign * 0.13}] $base_gate_y 0.16
+        vwire metal1 $xouter [expr {$base_gate_y - 0.08}] [expr {$yb + 0.18}] 0.26
+        via via1 $xouter $yb
+        on_track b$bank.vdd vdd $xouter
+        set xcasc [expr {$edge + $sign * $column_pitch}]
+        mos mcd${bank}_[expr {$sign + 1}] pmos $w $mirror_casc_l 2 n $xcasc $yc
+        rect metal1 [expr {$xcasc - $casc_pitch - 0.13}] [expr {$yc - 0.18}] [expr {$xcasc + $casc_pitch + 0.13}] [expr {$casc_gate_y + 0.08}]
+        hwire metal1 $xcasc $xtie $yc 0.2
+    }
+}
+
+# LEG SWITCHES
+# Above the array: per leg, a PMOS pair (MOFF) in the mirror's well under an NMOS pair (MSEL), each
+# pair sharing its source, with the branch a and b drains on the outer contacts. The cascode gate
+# nets come down in metal3 to their tracks; the leg-0 gates come straight up in metal1 from the two
+# single cascodes at the axis. MPDO of each branch sits in the NMOS row under its output column.
+proc leg_switch {leg x ysp ysn left} {
+    global mirror_switch_w mirror_switch_l track_y column_x
+    set w $mirror_switch_w
+    set l $mirror_switch_l
+    mos moff$leg pmos $w $l 2 n $x $ysp
+    mos msel$leg nmos $w $l 2 s $x $ysn
+    set pitch [finger_pitch $w $l]
+    set yvdd [dict get $track_y sw.vdd]
+    set yvbpc [dict get $track_y sw.vbpc]
+    vwire metal1 $x $yvdd $ysp 0.26
+    via via1 $x $yvdd
+    on_track sw.vdd vdd $x
+    vwire metal1 $x $ysn $yvbpc 0.26
+    via via1 $x $yvbpc
+    on_track sw.vbpc vbpc $x
+    set ygate [expr {($ysp + $ysn) / 2.0 + 0.1}]
+    rect metal1 [expr {$x - $pitch}] [expr {[gate_y $ysp $w n] - 0.08}] [expr {$x + $pitch}] [expr {[gate_y $ysn $w s] + 0.08}]
+    stack $x $ygate 3 v
+    dict set column_x t$leg $x
+    reach t$leg $ygate
+    set right [expr {$left eq "a" ? "b" : "a"}]
+    foreach side [list $left $right] sign {-1 1} {
+        set xd [expr {$x + $sign * $pitch}]
+        via via1 $xd [expr {$ysp - 0.1}]
+        via via1 $xd [expr {$ysn + 0.1}]
+        vwire metal2 $xd [expr {$ysp - 0.1}] [expr {$ysn + 0.1}]
+        if {$leg != 0} {
+            set net cleg${leg}_$side
+            dict set column_x $net $xd
+            via via2 $xd [expr {$ysp + 0.4}]
+            reach $net [expr {$ysp + 0.4}]
+        }
+    }
+}
+
+# MPDO, drain on the side given by sign, pd taken up to metal4 on the other
+proc pulldown {name x ysn ytie sign} {
+    global mirror_pd_w mirror_pd_l
+    set pitch [finger_pitch $mirror_pd_w $mirror_pd_l]
+    mos $name nmos $mirror_pd_w $mirror_pd_l 1 s $x $ysn
+    set xdrain [expr {$x + $sign * $pitch / 2.0}]
+    set ydrain [expr {$ysn + 0.1}]
+    via via1 $xdrain $ydrain
+    via via2 $xdrain $ydrain
+    vwire metal2 $xdrain [expr {$ydrain - 0.25}] [expr {$ydrain + 0.25}]
+    set xsource [expr {$x - $sign * $pitch / 2.0}]
+    vwire metal1 $xsource $ysn $ytie 0.26
+    set ygate [gate_y $ysn $mirror_pd_w s]
+    set xpd [expr {$x - $sign * 0.9}]
+    set ypd [expr {$ygate - 0.25}]
+    hwire metal1 [expr {$x + $sign * 0.13}] $xpd $ygate 0.16
+    vwire metal1 $xpd $ypd $ygate
+    stack $xpd $ypd 4
+    return [list $xdrain $xpd $ypd]
+}
+
+# MAIN
+drc off
+snap internal
+load wasrel_core
+
+# MIRROR
+set ymirror 33.0
+for {set bank 0} {$bank < 5} {incr bank} {
+    mirror_bank $bank [expr {$ymirror + $bank * $bank_pitch}]
+}
+set ytopbank [expr {$ymirror + 4 * $bank_pitch}]
+dict set track_y sw.vdd [expr {$ytopbank + 3.75}]
+set ysp [expr {$ytopbank + 4.5}]
+set ysn [expr {$ysp + 1.7}]
+dict set track_y sw.vbpc [expr {$ysn + 0.75}]
+set ytie [expr {$ysn + 1.35}]
+set ytop [expr {$ysn + 2.1}]
+rect nwell 1.2 [expr {$ymirror - 0.9}] 58.8 [expr {$ysp + 0.55}]
+
+leg_switch 0 $axis $ysp $ysn b
+leg_switch 1 [expr {$axis + $column_pitch}] $ysp $ysn a
+leg_switch 2 40.17 $ysp $ysn a
+leg_switch 3 14.0 $ysp $ysn a
+leg_switch 4 20.0 $ysp $ysn a
+foreach leg {1 2 3} {
+    land cleg${leg}_a b4.gate_a
+    land cleg${leg}_b b4.gate_b
+}
+land cleg4_a b3.gate_a
+land cleg4_b b3.gate_b
+
+# leg-0 cascode gates straight up to their switch drains
+set leg0_gate_y [gate_y [expr {$ytopbank + $casc_offset}] $mirror_unit_w n]
+set switch_pitch [finger_pitch $mirror_switch_w $mirror_switch_l]
+foreach sign {-1 1} {
+    set xgate [expr {$axis + $sign * ($base_pitch - $casc_pitch / 2.0)}]
+    vwire metal1 $xgate [expr {$leg0_gate_y - 0.08}] [expr {$ysp + 0.08}] 0.26
+    hwire metal1 $xgate [expr {$axis + $sign * $switch_pitch}] $ysp 0.16
+}
+
+tap p 12.0 [expr {$ytie - 0.25}] 48.0 [expr {$ytie + 0.25}]
+set pd_a [pulldown mpdo_a 24.785 $ysn $ytie -1]
+set pd_b [pulldown mpdo_b 35.215 $ysn $ytie 1]
+hwire metal4 [lindex $pd_a 1] [lindex $pd_b 1] [lindex $pd_a 2]
+
+# metal3 columns of the array
+dict set column_x vdd_l 4.0
+dict set column_x vdd_r 56.0
+dict set column_x vbpc 52.0
+dict set column_x nbase_a 53.0
+dict set column_x nbase_b 50.7
+dict set column_x ia [lindex $pd_a 0]
+dict set column_x ib [lindex $pd_b 0]
+dict set column_x vbp $axis
+for {set bank 0} {$bank < 5} {incr bank} {
+    foreach column {vdd_l vdd_r} {
+        land $column b$bank.vdd vdd
+    }
+    land ia b$bank.out_a
+    land ib b$bank.out_b
+    land nbase_a b$bank.mid_a
+    land nbase_b b$bank.mid_b
+    land vbpc b$bank.gate_a
+    land vbpc b$bank.gate_b
+    set ystrap [expr {[gate_y [expr {$ymirror + $bank * $bank_pitch}] $mirror_unit_w s] - 0.13}]
+    stack $axis $ystrap 3 h
+    reach vbp $ystrap
+}
+foreach column {vdd_l vdd_r} {
+    land $column sw.vdd vdd
+}
+land vbpc sw.vbpc
+reach ia [expr {$ysn + 0.1}]
+reach ib [expr {$ysn + 0.1}]
+foreach column {vbpc t0 t1 t2 t3 t4} {
+    reach $column $ytop
+}
