@@ -79,12 +79,12 @@ proc via {cut x y} {
 proc stack {x y top {along h}} {
     for {set level 1} {$level < $top} {incr level} {
         via via$level $x $y
-        if {$level > 1} {
-            if {$along eq "h"} {
-                hwire metal$level [expr {$x - 0.25}] [expr {$x + 0.25}] $y
-            } else {
-                vwire metal$level $x [expr {$y - 0.25}] [expr {$y + 0.25}]
-            }
+    }
+    for {set level 2} {$level <= $top} {incr level} {
+        if {$along eq "h"} {
+            hwire metal$level [expr {$x - 0.25}] [expr {$x + 0.25}] $y
+        } else {
+            vwire metal$level $x [expr {$y - 0.25}] [expr {$y + 0.25}]
         }
     }
 }
@@ -108,12 +108,13 @@ proc tag {name layer x y} {
 proc tap {kind x1 y1 x2 y2} {
     if {$kind eq "n"} {
         rect nsd $x1 $y1 $x2 $y2
-        rect nsc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
     } else {
         rect psd $x1 $y1 $x2 $y2
-        rect psc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
     }
-    rect metal1 [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    # contacts are set on a global grid, so a long strip needs more than the minimum end margin
+    set inset [expr {max($x2 - $x1, $y2 - $y1) > 1.0 ? 0.12 : 0.07}]
+    rect [expr {$kind eq "n" ? "nsc" : "psc"}] [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    rect metal1 [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
 }
 
 # KIT DEVICES
@@ -124,11 +125,17 @@ set generated [dict create]
 proc generate {key generator params} {
     global generated
     if {![dict exists $generated $key]} {
+        set scratch generated[dict size $generated]
         box values 0 0 0 0
-        magic::gencell $generator scratch {*}$params
-        select cell scratch
-        dict set generated $key [instance list celldef]
+        magic::gencell $generator $scratch {*}$params
+        select cell $scratch
+        set definition [instance list celldef]
         delete
+        # The generator names cells by a short hash that can repeat for other parameters, and would then
+        # paint into the earlier cell. Each generated cell is renamed so that the next one starts afresh.
+        set unique wasrel_core_device[dict size $generated]
+        cellname rename $definition $unique
+        dict set generated $key $unique
     }
     return [dict get $generated $key]
 }
@@ -455,6 +462,384 @@ proc pulldown {name x ysn ytie sign} {
     return [list $xdrain $xpd $ypd]
 }
 
+# HALF-CORE HELPERS
+# Timing stage and comparator are drawn once for each ramp, mirrored about the axis. Local u is the
+# distance from the axis (positive outward), so x = axis + side * u.
+set side -1
+
+proc X {u} {
+    global axis side
+    return [expr {$axis + $side * $u}]
+}
+
+proc lrect {layer u1 y1 u2 y2} {
+    rect $layer [X $u1] $y1 [X $u2] $y2
+}
+
+proc lhwire {layer u1 u2 y {width 0.3}} {
+    hwire $layer [X $u1] [X $u2] $y $width
+}
+
+proc lvwire {layer u y1 y2 {width 0.3}} {
+    vwire $layer [X $u] $y1 $y2 $width
+}
+
+proc lvia {cut u y} {
+    via $cut [X $u] $y
+}
+
+proc lstack {u y top {along h}} {
+    stack [X $u] $y $top $along
+}
+
+proc lmos {name kind w l nf gate u y} {
+    global side
+    mos ${name}_[expr {$side < 0 ? "a" : "b"}] $kind $w $l $nf $gate [X $u] $y
+}
+
+proc ltap {kind u1 y1 u2 y2} {
+    tap $kind [X $u1] $y1 [X $u2] $y2
+}
+
+# u of contact k of a MOS centred at u
+proc lsd {u w l nf k} {
+    return [expr {$u + ($k - $nf / 2.0) * [finger_pitch $w $l]}]
+}
+
+# COMPARATOR
+# The tail sits on top and the input pair in two rows under it, in its own well tied to the tail.
+# Below them the gain stage, clamps and inverters face each other across a channel of metal3
+# tracks, beside the two load resistors. Everything here lies under the ramp capacitor, whose
+# metal5 plate is vss.
+set channel_tracks {pd 4.8 x 5.32 d1 5.84 d2 6.36 y 6.88 out 7.40 m 7.92 pdb 8.44}
+
+proc channel {net} {
+    global channel_tracks
+    return [dict get $channel_tracks $net]
+}
+
+# a gate brought out sideways to a via1 at u_stub, below (s) or above (n) its strap
+proc gate_stub {u_gate u_stub ygate below} {
+    if {$below} {
+        lrect metal1 [expr {$u_gate - 0.08}] [expr {$ygate - 0.08}] [expr {$u_stub + 0.15}] [expr {$ygate + 0.16}]
+        lrect metal1 [expr {$u_stub - 0.15}] $ygate [expr {$u_stub + 0.15}] [expr {$ygate + 0.48}]
+        lvia via1 $u_stub [expr {$ygate + 0.33}]
+        return [expr {$ygate + 0.33}]
+    }
+    lrect metal1 [expr {$u_gate - 0.08}] [expr {$ygate - 0.16}] [expr {$u_stub + 0.15}] [expr {$ygate + 0.08}]
+    lrect metal1 [expr {$u_stub - 0.15}] [expr {$ygate - 0.48}] [expr {$u_stub + 0.15}] $ygate
+    lvia via1 $u_stub [expr {$ygate - 0.33}]
+    return [expr {$ygate - 0.33}]
+}
+
+# a metal2 pin from y up or down to its channel track
+proc pin {u y net {partner ""}} {
+    set ytrack [channel $net]
+    lvwire metal2 $u $y $ytrack
+    if {$partner eq ""} {
+        lvia via2 $u $ytrack
+    } else {
+        lhwire metal2 $u $partner $ytrack
+    }
+}
+
+proc comparator {out} {
+    global comp_tail_w comp_tail_nf comp_tail_l comp_pair_w comp_pair_nf comp_pair_l
+    global comp_load_w comp_load_l comp_gain_w comp_gain_l comp_pullup_w comp_pullup_nf comp_pullup_l
+    global comp_inv1p_w comp_inv1n_w comp_inv1n_nf comp_inv2p_w comp_inv2p_nf comp_inv2n_w comp_inv_l
+    global comp_clamp_w comp_clamp_l axis
+
+    # TAIL
+    set w [expr {$comp_tail_w / $comp_tail_nf}]
+    set l $comp_tail_l
+    set nf $comp_tail_nf
+    set ut 14.5
+    set yt 23.0
+    set yvdd [expr {$yt + $w / 2.0 + 0.4}]
+    set ytail [expr {$yvdd + 0.52}]
+    lmos mt pmos $w $l $nf s $ut $yt
+    for {set k 0} {$k <= $nf} {incr k} {
+        set u [lsd $ut $w $l $nf $k]
+        set ytrack [expr {$k % 2 ? $ytail : $yvdd}]
+        lvwire metal1 $u $yt $ytrack 0.26
+        lvia via1 $u $ytrack
+    }
+    lhwire metal2 3.15 26.15 $yvdd
+    lhwire metal2 [expr {[lsd $ut $w $l $nf 1] - 0.15}] [expr {[lsd $ut $w $l $nf [expr {$nf - 1}]] + 0.15}] $ytail
+    foreach u {3.3 25.7} {
+        ltap n [expr {$u - 0.15}] [expr {$yt - 0.25}] [expr {$u + 0.15}] [expr {$yt + 0.25}]
+        lvwire metal1 $u $yt $yvdd 0.26
+        lvia via1 $u $yvdd
+    }
+    lrect nwell 2.8 [expr {$yt - $w / 2.0 - 0.4}] 26.2 [expr {$yt + $w / 2.0 + 0.35}]
+    set ystrap [expr {[gate_y $yt $w s] - 0.08}]
+    lvia via1 4.5 $ystrap
+    lhwire metal2 0 4.65 $ystrap
+    lvia via2 26.0 $yvdd
+    lvia via2 23.5 $ytail
+
+    # INPUT PAIR
+    # Ten single fingers of each device in two rows (A is M1 on inp, B is M2 on inm), the second row the
+    # complement of the first, a dummy at each end tied to the tail.
+    set w [expr {$comp_pair_w / $comp_pair_nf}]
+    set l $comp_pair_l
+    set pitch [finger_pitch $w $l]
+    set cell_pitch 1.43
+    set up 14.5
+    set y1 19.3
+    set y2 [expr {$y1 - 3.66}]
+    set last [expr {$up + 4.5 * $cell_pitch}]
+    foreach y [list $y1 $y2] pattern {ABBAABBAAB BAABBAABBA} row {1 2} {
+        for {set j 0} {$j < 12} {incr j} {
+            set u [expr {$up + ($j - 5.5) * $cell_pitch}]
+            set ud [expr {$u - $pitch / 2.0}]
+            set us [expr {$u + $pitch / 2.0}]
+            if {$j == 0 || $j == 11} {
+                lmos pd${row}_$j pmos $w $l 1 n $u $y
+                lrect metal1 [expr {$ud - 0.13}] [expr {$y - $w / 2.0 + 0.07}] [expr {$us + 0.13}] [expr {[gate_y $y $w n] + 0.08}]
+                lvwire metal1 $u [expr {$y - 1.83}] $y 0.26
+                lvia via1 $u [expr {$y - 1.83}]
+                continue
+            }
+            if {[string index $pattern [expr {$j - 1}]] eq "A"} {
+                lmos p${row}_$j pmos $w $l 1 n $u $y
+                lvwire metal1 $ud [expr {$y - 1.31}] $y 0.26
+                lvia via1 $ud [expr {$y - 1.31}]
+                lvwire metal1 $us [expr {$y - 1.83}] $y 0.26
+                lvia via1 $us [expr {$y - 1.83}]
+                lvia via1 $u [expr {$y + 0.79}]
+            } else {
+                lmos p${row}_$j pmos $w $l 1 s $u $y
+                lvwire metal1 $ud $y [expr {$y + 1.31}] 0.26
+                lvia via1 $ud [expr {$y + 1.31}]
+                lvwire metal1 $us $y [expr {$y + 1.83}] 0.26
+                lvia via1 $us [expr {$y + 1.83}]
+                lvia via1 $u [expr {$y - 0.79}]
+            }
+        }
+        lhwire metal2 5.35 [expr {$last + 0.15}] [expr {$y + 0.79}]
+        lhwire metal2 0 [expr {$last + 0.15}] [expr {$y - 0.79}]
+        lhwire metal2 7.4 21.15 [expr {$y + 1.31}]
+        lhwire metal2 7.4 21.75 [expr {$y - 1.31}]
+        lhwire metal2 5.45 23.65 [expr {$y + 1.83}]
+        lhwire metal2 5.45 23.65 [expr {$y - 1.83}]
+        set ytie [expr {$row == 1 ? $y + 1.83 : $y - 1.83}]
+        foreach u {5.6 23.4} {
+            ltap n [expr {$u - 0.15}] [expr {$y - 0.25}] [expr {$u + 0.15}] [expr {$y + 0.25}]
+            lvwire metal1 $u $y $ytie 0.26
+            lvia via1 $u $ytie
+        }
+        lvia via2 5.5 [expr {$y + 0.79}]
+        lvia via2 0 [expr {$y - 0.79}]
+        lvia via2 21.0 [expr {$y + 1.31}]
+        lvia via2 21.6 [expr {$y - 1.31}]
+        lvia via2 23.5 [expr {$y + 1.83}]
+        lvia via2 23.5 [expr {$y - 1.83}]
+    }
+    lrect nwell 5.1 [expr {$y2 - $w / 2.0 - 0.31}] 23.9 [expr {$y1 + $w / 2.0 + 0.31}]
+    lvwire metal3 0 [expr {$y2 - 0.79}] [expr {$y1 - 0.79}]
+    lvwire metal3 5.5 [expr {$y2 + 0.79}] 26.5
+    lvwire metal3 21.0 [channel d2] [expr {$y1 + 1.31}]
+    lvwire metal3 21.6 [channel d1] [expr {$y1 - 1.31}]
+    lvwire metal3 23.5 [expr {$y2 - 1.83}] $ytail
+
+    # LOADS
+    set definition [generate "rhigh $comp_load_w $comp_load_l" sg13g2::rhigh [list w $comp_load_w l $comp_load_l bar 0]]
+    set yr 6.8
+    set end [expr {$comp_load_l / 2.0 + 0.24}]
+    global side
+    foreach u {15.5 18.0} net {d1 d2} name {r1 r2} {
+        place $definition ${name}_[expr {$side < 0 ? "a" : "b"}] [X $u] $yr
+        lvwire metal2 $u [channel $net] [expr {$yr + $end}]
+        lvia via2 $u [channel $net]
+        lrect metal2 [expr {$u - 0.18}] [expr {$yr - $end - 0.25}] [expr {$u + 0.18}] [expr {$yr - $end + 0.25}]
+        lvwire metal1 $u 1.0 [expr {$yr - $end}] 0.26
+    }
+
+    # GAIN STAGE, CLAMPS AND INVERTERS
+    set ntop 3.8
+    set pbot 9.52
+    set ngate [expr {$ntop + 0.22}]
+    set pgate [expr {$pbot - 0.22}]
+    set devices [list \
+        mc1 nmos $comp_clamp_w $comp_clamp_l 1 2.5 pd x \
+        m5 nmos $comp_gain_w $comp_gain_l 1 4.82 d1 x \
+        m7 nmos $comp_gain_w $comp_gain_l 1 7.32 d2 m \
+        mi1n nmos [expr {$comp_inv1n_w / $comp_inv1n_nf}] $comp_inv_l $comp_inv1n_nf 9.5 x y \
+        mi2n nmos $comp_inv2n_w $comp_inv_l 1 12.0 y out \
+        mc2 pmos $comp_clamp_w $comp_clamp_l 1 2.5 pdb m \
+        m6 pmos [expr {$comp_pullup_w / $comp_pullup_nf}] $comp_pullup_l $comp_pullup_nf 4.5 m x \
+        m8 pmos [expr {$comp_pullup_w / $comp_pullup_nf}] $comp_pullup_l $comp_pullup_nf 7.0 m m \
+        mi1p pmos $comp_inv1p_w $comp_inv_l 1 9.5 x y \
+        mi2p pmos [expr {$comp_inv2p_w / $comp_inv2p_nf}] $comp_inv_l $comp_inv2p_nf 12.0 y out]
+    foreach {name kind w l nf u gate drain} $devices {
+        set pitch [finger_pitch $w $l]
+        if {$kind eq "nmos"} {
+            set y [expr {$ntop - $w / 2.0}]
+            lmos $name nmos $w $l $nf n $u $y
+            set yrail 1.0
+            set ydrain [expr {$w <= 0.3 ? $y - 0.1 : $y}]
+            set stub_below 0
+            set ygate $ngate
+        } else {
+            set y [expr {$pbot + $w / 2.0}]
+            lmos $name pmos $w $l $nf s $u $y
+            set yrail 12.4
+            set ydrain [expr {$w <= 0.3 ? $y + 0.1 : $y}]
+            set stub_below 1
+            set ygate $pgate
+        }
+        if {$nf == 1} {
+            set udrain [expr {$u - $pitch / 2.0}]
+            set sources [list [expr {$u + $pitch / 2.0}]]
+            set ustub [expr {$u + 0.5}]
+            if {$name eq "mi1p"} {
+                set ustub [expr {$u + 0.6}]
+            } elseif {$name eq "mi2n"} {
+                set ustub [expr {$u + 0.55}]
+            }
+        } else {
+            set udrain $u
+            set sources [list [expr {$u - $pitch}] [expr {$u + $pitch}]]
+            set ustub [expr {$u + $pitch + 0.3}]
+            if {$name eq "mi1n"} {
+                set ustub [expr {$u + 0.6}]
+            }
+        }
+        foreach us $sources {
+            lvwire metal1 $us $yrail $y 0.26
+        }
+        # the PMOS drain and gate pins of the inverters overlap their NMOS partners, which carry the via2
+        set partners [dict create mi1p {9.5 10.1} mi2p {11.745 12.55}]
+        lassign [expr {[dict exists $partners $name] ? [dict get $partners $name] : {"" ""}}] drain_partner gate_partner
+        lvia via1 $udrain $ydrain
+        pin $udrain $ydrain $drain $drain_partner
+        if {$name eq "m8"} {
+            set gate m
+        }
+        set yg [gate_stub $u $ustub $ygate [expr {!$stub_below}]]
+        pin $ustub $yg $gate $gate_partner
+    }
+
+    # channel tracks: pd and pdb reach the axis, d1 and d2 reach the resistors and the pair's columns
+    lhwire metal3 0 3.15 [channel pd]
+    lhwire metal3 0 3.15 [channel pdb]
+    lhwire metal3 2.095 10.25 [channel x]
+    lhwire metal3 2.095 8.1 [channel m]
+    lhwire metal3 5.17 21.75 [channel d1]
+    lhwire metal3 7.67 21.15 [channel d2]
+    lhwire metal3 9.095 12.96 [channel y]
+    lhwire metal3 11.595 12.15 [channel out]
+    tag $out metal3 [X 11.9] [channel out]
+
+    # rails: substrate ties under the NMOS row joined to the resistor guard rings, n-well ties over the PMOS row
+    ltap p 1.5 0.75 14.0 1.25
+    lrect metal1 0 0.82 14.0 1.18
+    lrect metal1 13.5 0.82 19.5 1.39
+    ltap n 1.5 12.15 13.6 12.65
+    lrect metal1 0 12.22 13.6 12.58
+    lrect nwell 0.9 9.0 14.05 12.95
+    lvia via1 13.3 12.4
+    lhwire metal2 13.15 26.15 12.4
+    lvia via2 26.0 12.4
+    foreach u {3.5 9.0} {
+        lstack $u 1.0 5
+    }
+}
+
+# TIMING STAGE
+# Discharge NMOS and its switch share their middle diffusion; the charge PMOS has its own well on ia.
+proc timing {gate reset} {
+    global charge_w charge_nf charge_l discharge_w discharge_l park_switch_w park_switch_l
+    global reset_w reset_nf reset_l side
+
+    set ntop 27.3
+    set ygate [expr {$ntop + 0.22}]
+    set ytie 25.47
+    set ud 7.5
+    set wd $discharge_w
+    set yd [expr {$ntop - $wd / 2.0}]
+    lmos mds nmos $wd $discharge_l 1 n $ud $yd
+    set pitch [finger_pitch $wd $discharge_l]
+    set ws $park_switch_w
+    set usw [expr {$ud + 1.02}]
+    set ysw [expr {$ntop - $ws / 2.0}]
+    lmos msw nmos $ws $park_switch_l 1 n $usw $ysw
+    set swpitch [finger_pitch $ws $park_switch_l]
+    lrect metal1 [expr {$ud + $pitch / 2.0}] [expr {$ysw - 0.2}] [expr {$usw - $swpitch / 2.0}] [expr {$ysw + 0.2}]
+    set wr [expr {$reset_w / $reset_nf}]
+    set ur 10.0
+    set yr [expr {$ntop - $wr / 2.0}]
+    lmos mrs nmos $wr $reset_l $reset_nf n $ur $yr
+    set rpitch [finger_pitch $wr $reset_l]
+
+    ltap p 6.0 [expr {$ytie - 0.25}] 14.0 [expr {$ytie + 0.25}]
+    lvwire metal1 [expr {$usw + $swpitch / 2.0}] $ytie $ysw 0.26
+    foreach k {0 2} {
+        lvwire metal1 [lsd $ur $wr $reset_l $reset_nf $k] $ytie $yr 0.26
+    }
+
+    # charge PMOS: ia on the odd contacts and its well, ramp on the even ones
+    set wc [expr {$charge_w / $charge_nf}]
+    set uc 8.0
+    set yc 29.3
+    set yia 30.3
+    set yramp 30.82
+    lmos mch pmos $wc $charge_l $charge_nf s $uc $yc
+    for {set k 0} {$k <= $charge_nf} {incr k} {
+        set u [lsd $uc $wc $charge_l $charge_nf $k]
+        set ytrack [expr {$k % 2 ? $yia : $yramp}]
+        lvwire metal1 $u $yc $ytrack 0.26
+        lvia via1 $u $ytrack
+    }
+    foreach u {5.7 10.3} {
+        ltap n [expr {$u - 0.15}] [expr {$yc - 0.25}] [expr {$u + 0.15}] [expr {$yc + 0.25}]
+        lvwire metal1 $u $yc $yia 0.26
+        lvia via1 $u $yia
+    }
+    lrect nwell 5.15 [expr {$yc - $wc / 2.0 - 0.35}] 10.85 [expr {$yc + $wc / 2.0 + 0.35}]
+    lhwire metal2 5.35 10.45 $yia
+    lhwire metal2 [expr {[lsd $uc $wc $charge_l $charge_nf 0] - 0.15}] 11.65 $yramp
+
+    # ia: discharge drain and gate up to the ia track
+    set udrain [expr {$ud - $pitch / 2.0}]
+    lvia via1 $udrain $yd
+    lvwire metal2 $udrain $yd $yia
+    lrect metal1 [expr {$ud - 0.15}] [expr {$ygate - 0.1}] [expr {$ud + 0.15}] [expr {$ygate + 0.48}]
+    lvia via1 $ud [expr {$ygate + 0.33}]
+
+    # gate: park switch and charge PMOS, reset: reset NMOS
+    set ystrap [expr {[gate_y $yc $wc s]}]
+    lvwire metal1 $usw [expr {$ygate - 0.08}] [expr {$ystrap + 0.08}] 0.26
+    lrect metal1 9.15 [expr {$ystrap - 0.43}] 9.45 [expr {$ystrap + 0.08}]
+    lstack 9.3 [expr {$ystrap - 0.28}] 3 v
+    tag $gate metal3 [X 9.3] [expr {$ystrap - 0.28}]
+    lrect metal1 [expr {$ur - 0.15}] [expr {$ygate - 0.1}] [expr {$ur + 0.15}] [expr {$ygate + 0.53}]
+    lstack $ur [expr {$ygate + 0.38}] 3 v
+    tag $reset metal3 [X $ur] [expr {$ygate + 0.38}]
+
+    # ramp: reset drain, charge track, comparator input and the capacitor's top plate
+    lvia via1 $ur $yr
+    lvia via2 $ur $yr
+    lvwire metal2 $ur [expr {$yr - 0.25}] [expr {$yr + 0.25}]
+    lrect metal3 5.35 26.15 11.65 26.9
+    lvwire metal3 11.5 26.3 $yramp
+    lvia via2 11.5 $yramp
+    set yplate 26.3
+    lrect metal5 11.05 [expr {$yplate - 0.45}] 11.95 [expr {$yplate + 0.45}]
+    lvia via4 11.5 $yplate
+    lvia via3 11.5 $yplate
+    lhwire metal4 11.25 11.75 $yplate
+    lrect via5 11.19 [expr {$yplate - 0.31}] 11.81 [expr {$yplate + 0.31}]
+    lrect metal6 10.68 23.9 12.32 27.0
+    tag ramp_[expr {$side < 0 ? "a" : "b"}] metal3 [X 8.0] 26.5
+
+    # vss: the ties into the capacitor's bottom plate
+    lstack 13.5 $ytie 4
+    lrect metal5 13.05 24.8 13.95 [expr {$ytie + 0.25}]
+    lvia via4 13.5 $ytie
+}
+
 # MAIN
 drc off
 snap internal
@@ -532,3 +917,50 @@ reach ib [expr {$ysn + 0.1}]
 foreach column {vbpc t0 t1 t2 t3 t4} {
     reach $column $ytop
 }
+
+# COMPARATORS, TIMING STAGES AND RAMP CAPACITORS
+set cap_u [expr {$ramp_cap_side / 2.0 + 0.9}]
+set cap_y [expr {0.5 + $ramp_cap_side / 2.0 + 0.6}]
+set cap_top [expr {$cap_y + $ramp_cap_side / 2.0 + 0.6}]
+set cap [generate "cap_cmim $ramp_cap_side" sg13g2::cap_cmim [list w $ramp_cap_side l $ramp_cap_side]]
+foreach side {-1 1} out {r s} gate {g_a g_b} reset {r_a r_b} name {cra crb} {
+    comparator $out
+    timing $gate $reset
+    place $cap $name [X $cap_u] $cap_y
+}
+rect metal5 [expr {$axis - 0.35}] 0.5 [expr {$axis + 0.35}] $cap_top
+
+# WIRING BETWEEN THE ARRAY AND THE HALVES
+reach ia 30.3
+reach ib 30.3
+via via2 [dict get $column_x ia] 30.3
+via via2 [dict get $column_x ib] 30.3
+via via2 $axis 22.2
+reach vbp 22.2
+reach vdd_l 12.4
+reach vdd_r 12.4
+vwire metal4 $axis 4.8 [lindex $pd_a 2]
+via via3 $axis 4.8
+stack 12.5 $ytie 4
+vwire metal4 12.5 24.5 $ytie
+via via4 12.5 24.5
+
+# PORTS AND PROBED NETS
+foreach column {vbpc t0 t1 t2 t3 t4} {
+    tag $column metal3 [dict get $column_x $column] $ytop
+}
+tag vbp metal3 $axis 27.0
+tag vref metal3 $axis 16.5
+tag pd metal4 $axis 10.0
+tag pdb metal3 $axis 8.44
+tag vdd metal3 4.0 28.0
+tag vss metal1 $axis 1.0
+tag ia metal3 [dict get $column_x ia] 31.5
+tag ib metal3 [dict get $column_x ib] 31.5
+
+paint_tracks
+paint_columns
+select top cell
+puts "wasrel_core: [box values]"
+gds write wasrel_core
+quit -noprompt
