@@ -384,16 +384,19 @@ proc mirror_bank {bank yb} {
         tap n [expr {$x - 0.15}] [expr {$yc - 0.25}] [expr {$x + 0.15}] [expr {$yc + 0.25}]
     }
 
-    # dummies at both ends, every terminal on vdd
+    # dummies at both ends, every terminal on vdd; the base dummy stands off by a diffusion break because
+    # the generator straps even a single gate from contact to contact, which would meet the vbp strap
     foreach sign {-1 1} edge [list [lindex $xs 0] [lindex $xs end]] {
         set xtie [expr {$edge + $sign * $base_pitch}]
-        set xdummy [expr {$xtie + $sign * $base_pitch / 2.0}]
-        set xouter [expr {$xtie + $sign * $base_pitch}]
+        set xinner [expr {$xtie + $sign * 0.51}]
+        set xdummy [expr {$xinner + $sign * $base_pitch / 2.0}]
+        set xouter [expr {$xinner + $sign * $base_pitch}]
         mos mbd${bank}_[expr {$sign + 1}] pmos $w $mirror_base_l 1 s $xdummy $yb
-        hwire metal1 [expr {$xdummy - $sign * 0.45}] [expr {$xouter + $sign * 0.13}] $base_gate_y 0.16
         vwire metal1 $xouter [expr {$base_gate_y - 0.08}] [expr {$yb + 0.18}] 0.26
-        via via1 $xouter $yb
-        on_track b$bank.vdd vdd $xouter
+        foreach x [list $xinner $xouter] {
+            via via1 $x $yb
+            on_track b$bank.vdd vdd $x
+        }
         set xcasc [expr {$edge + $sign * $column_pitch}]
         mos mcd${bank}_[expr {$sign + 1}] pmos $w $mirror_casc_l 2 n $xcasc $yc
         rect metal1 [expr {$xcasc - $casc_pitch - 0.13}] [expr {$yc - 0.18}] [expr {$xcasc + $casc_pitch + 0.13}] [expr {$casc_gate_y + 0.08}]
@@ -498,7 +501,9 @@ proc lmos {name kind w l nf gate u y} {
 }
 
 proc ltap {kind u1 y1 u2 y2} {
-    tap $kind [X $u1] $y1 [X $u2] $y2
+    set x1 [X $u1]
+    set x2 [X $u2]
+    tap $kind [expr {min($x1, $x2)}] $y1 [expr {max($x1, $x2)}] $y2
 }
 
 # u of contact k of a MOS centred at u
@@ -857,7 +862,7 @@ set ysn [expr {$ysp + 1.7}]
 dict set track_y sw.vbpc [expr {$ysn + 0.75}]
 set ytie [expr {$ysn + 1.35}]
 set ytop [expr {$ysn + 2.1}]
-rect nwell 1.2 [expr {$ymirror - 0.9}] 58.8 [expr {$ysp + 0.55}]
+rect nwell 0.75 [expr {$ymirror - 0.9}] 59.25 [expr {$ysp + 0.55}]
 
 leg_switch 0 $axis $ysp $ysn b
 leg_switch 1 [expr {$axis + $column_pitch}] $ysp $ysn a
@@ -945,11 +950,14 @@ stack 12.5 $ytie 4
 vwire metal4 12.5 24.5 $ytie
 via via4 12.5 24.5
 
+paint_tracks
+paint_columns
+
 # PORTS AND PROBED NETS
 foreach column {vbpc t0 t1 t2 t3 t4} {
     tag $column metal3 [dict get $column_x $column] $ytop
 }
-tag vbp metal3 $axis 27.0
+tag vbp metal2 27.0 22.2
 tag vref metal3 $axis 16.5
 tag pd metal4 $axis 10.0
 tag pdb metal3 $axis 8.44
@@ -958,8 +966,6 @@ tag vss metal1 $axis 1.0
 tag ia metal3 [dict get $column_x ia] 31.5
 tag ib metal3 [dict get $column_x ib] 31.5
 
-paint_tracks
-paint_columns
 select top cell
 puts "wasrel_core: [box values]"
 gds write wasrel_core
