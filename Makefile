@@ -11,10 +11,17 @@ CELLS    := wasrel_bias wasrel_mirror wasrel_timing wasrel_comp wasrel_latch was
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 WAKEUP   := $(BUILD)/wakeup/wasrel_wakeup.vvp
 
-.PHONY: all netlists wakeup venv typical test check charge-codes record clean
+# drawn core: its leaf netlists are the candidates until the xschem ones replace them
+CORE_LEAVES ?= spice/core_leaves_candidate.spice
+CORE_LVS    := $(BUILD)/netlist/wasrel_core_lvs.spice
+CORE_GDS    := $(BUILD)/layout/wasrel_core.gds
+MAGICRC     := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE  ?= python3
+
+.PHONY: all netlists wakeup layout venv typical test check charge-codes record clean
 .DELETE_ON_ERROR:
 
-all: netlists wakeup
+all: netlists wakeup layout
 
 netlists: $(NETLISTS)
 
@@ -61,6 +68,20 @@ record: all venv
 
 clean:
 	rm -rf $(BUILD)
+
+# DRAWN CORE
+layout: $(CORE_GDS) $(CORE_LVS)
+
+# Magic leaves nSD and EXTBlock out of rhigh resistors, so they are added to the GDS afterwards.
+$(CORE_GDS): layout/wasrel_core.tcl layout/resistor_layers.py
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/wasrel_core.tcl < /dev/null > wasrel_core.log 2>&1
+	@test -s $@ || { echo "error: Magic wrote no $@ (see $(@D)/wasrel_core.log)" >&2; exit 1; }
+	$(PYTHON_EXE) layout/resistor_layers.py $@
+
+$(CORE_LVS): spice/wasrel_core.spice $(CORE_LEAVES)
+	@mkdir -p $(@D)
+	cat $^ > $@
 
 # WAKE-UP COUNTER FOR D_COSIM
 wakeup: $(WAKEUP)
