@@ -1,5 +1,3 @@
-"""Add the nSD (7/0) and EXTBlock (111/0) layers that Magic leaves out of rhigh resistors."""
-
 import sys
 
 import klayout.db as db
@@ -8,6 +6,7 @@ POLY, POLY_RES = (5, 0), (52, 0)
 NSD, EXTBLOCK = (7, 0), (111, 0)
 ENCLOSURE_UM = 0.18
 
+# Magic writes rhigh without nSD and EXTBlock; both cover the resistor's poly with 0.18 um to spare
 layout = db.Layout()
 layout.read(sys.argv[1])
 grow = round(ENCLOSURE_UM / layout.dbu)
