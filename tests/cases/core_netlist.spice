@@ -1,0 +1,3 @@
+* wasrel_core stand-in for the layout-rule tests
+.subckt wasrel_core vdd vss
+.ends

@@ -1,0 +1,3 @@
+* another cell for the layout-rule tests
+.subckt wasrel_comp vdd vss
+.ends

@@ -82,7 +82,7 @@ because only pd and por reset the counter.
 | spice/ | hand-written upper levels: wasrel_core (mirror branches, timing stage, comparators) and wasrel (the macro) |
 | rtl/ | the wake-up counter in SystemVerilog (8 cycles by parameter) |
 | benches/ | ngspice decks (osc, pd, powerup), their shared fixture, the comparator's block bench (comp) and the d_cosim wrapper |
-| wasrel/ | Python measurement code: osc and powerup post scripts, the trim search and the jitter estimate |
+| wasrel/ | Python measurement code: osc and powerup post scripts, the trim search, the jitter estimate and the layout-rule measurement |
 | tests/ | pytest tests of that code, their inputs in tests/cases/, and the planted fault in tests/faults/ |
 | signoff/ | the configuration, the locked limits (an unchanged copy) and the open items |
 | doc/ | the design review table and a note for each design failure |
@@ -92,7 +92,7 @@ because only pd and por reset the counter.
 The project needs `signoff`, the machine's sign-off command. It is the project's sign-off, and only
 a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is
 on the open list. It also needs ngspice 45 with d_cosim and Icarus support, xschem, Icarus Verilog
-and the IHP SG13G2 kit under $PDK_ROOT. Python packages (numpy, scipy, pytest) come from PyPI into
+and the IHP SG13G2 kit under $PDK_ROOT. Python packages (numpy, scipy, pytest, klayout) come from PyPI into
 build/venv; no Debian package is installed.
 
     make typical    # builds everything, then the whole oscillator at tt, printing its figures
@@ -131,3 +131,38 @@ slope, the mirror current's noise integrated over a half period, and the reset s
 
 No block here has a feedback amplifier or a self-biased loop, so there is no stability or
 start-up row beyond the oscillator's own start-up (the powerup bench).
+
+## Layout rules
+
+Besides the kit's own DRC, we measure two of its rules on the drawn core with
+`python -m wasrel.layout_rules GDS`, which reads the layer numbers from the kit's sg13g2.lyp and
+derives the layers as the kit's KLayout deck does. N+ Activ outside a well is Activ without pSD or
+nSD.block, a substrate tie is Activ with pSD, and both lie in the p-well (the layout's extent less
+NWell, PWell.block and the edge of DigiSub). A wide line is what survives shrinking the metal by half
+the class width and growing it back, as in the deck, so a line exactly as wide as the threshold is
+not in the class.
+
+| Figure | Meaning | Kit rule |
+|---|---|---|
+| lu_b_max_um | largest distance from any point of N+ outside a well to the nearest substrate tie | LU.b |
+| lu_b_nplus_count, lu_b_tie_count | N+ areas and substrate ties found | |
+| mN_wide_space_um | narrowest space beside Metal1 wider than 0.3 um or Metal2 to Metal5 wider than 0.39 um, parallel run above 1 um | M1.e, Mn.e |
+| mN_wide10_space_um | the same beside lines wider than 10 um, run above 10 um | M1.f, Mn.f |
+| tm2_wide_space_um | the same beside TopMetal2 wider than 5 um outside IND, run above 50 um | TM2.bR (recommended) |
+| mN_wide_count, mN_wide10_count, tm2_wide_count | wide shapes in each class | |
+
+Distances are Euclidean. LU.b is found by growing the ties with a 128-sided disc, which reads high
+by at most 0.03%, and spaces are rounded down to 0.1 nm. A class with no wide shape prints only its
+count, and a class whose wide shapes face no metal over a long enough run prints its count and a
+note on stderr. Without N+ or without any tie, lu_b_max_um is not printed. A missing or unreadable
+GDS or layer map, a GDS with several top cells and no `--cell`, or a `--netlist` that lacks the
+measured cell stops the command with an error.
+
+Our figures are stricter than the kit's deck in two places, both seen on small GDS files with
+KLayout 0.30.8 and the deck's latchup, metal1 and metaln tables:
+
+- The deck flags an N+ area for LU.b only when all of it is more than 20 um from every tie. An area
+  that touches a tie and runs 24 um away from it passes the deck and reads 24 um here.
+- The deck's M1.e and Mn.e run shielded against the wide part of the same layer, and a wide line's
+  own edge hides a second wide line. Two 1 um Metal1 lines 0.2 um apart pass M1.e, and two Metal3
+  lines 0.2 um apart report only M3.b. We check unshielded.
