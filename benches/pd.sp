@@ -1,6 +1,5 @@
 * pd: power-down current of the whole macro, pd held high, counter co-simulated
 
-.include $ROOT/spice/wasrel_core.spice
 .include $ROOT/spice/wasrel.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

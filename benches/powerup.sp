@@ -1,6 +1,5 @@
 * powerup: start-up from a 1 us supply ramp with pd low, counter held by the SoC's power-on reset
 
-.include $ROOT/spice/wasrel_core.spice
 .include $ROOT/spice/wasrel.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

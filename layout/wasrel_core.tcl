@@ -10,14 +10,17 @@ set mirror_pd_l       0.13
 set charge_w          6.0     ;# MCHA, MCHB
 set charge_nf         6
 set charge_l          0.13
-set discharge_w       1.1     ;# MDSA, MDSB
+set discharge_w       2.76    ;# MDSA, MDSB: drains on contacts 0 and 2, tied to the gate strap
+set discharge_nf      3
 set discharge_l       0.13
+set dummy_w           3.0     ;# MDMA, MDMB, half the charge switch
+set dummy_nf          3
 set park_switch_w     1.0     ;# MSWA, MSWB
 set park_switch_l     0.13
 set reset_w           2.0     ;# MRSA, MRSB
 set reset_nf          2
 set reset_l           0.13
-set ramp_cap_side     23.4    ;# XCRA, XCRB, square
+set ramp_cap_side     22.9    ;# XCRA, XCRB, square
 
 set comp_tail_w       24.0
 set comp_tail_nf      24
@@ -258,7 +261,7 @@ set base_pitch [finger_pitch $mirror_unit_w $mirror_base_l]
 set casc_pitch [finger_pitch $mirror_unit_w $mirror_casc_l]
 set column_pitch [expr {2 * $base_pitch}]
 set bank_pitch 4.3
-set track_offsets {vdd 0.0 mid_a 0.52 mid_b 1.04 out_a 1.56 out_b 2.08 gate_a 2.63 gate_b 3.15}
+set track_offsets {vdd 0.0 mid_a 0.52 out_a 1.04 mid_b 1.56 out_b 2.08 gate_a 2.63 gate_b 3.15}
 set casc_offset 2.08
 set leg0_gap 0.51    ;# contact to contact across the diffusion break beside the leg-0 pair
 
@@ -754,24 +757,33 @@ proc comparator {out} {
 
 # TIMING STAGE
 # Discharge NMOS and its switch share their middle diffusion; the charge PMOS has its own well on ia.
-proc timing {gate reset} {
-    global charge_w charge_nf charge_l discharge_w discharge_l park_switch_w park_switch_l
-    global reset_w reset_nf reset_l side
+proc timing {gate reset dummy} {
+    global charge_w charge_nf charge_l discharge_w discharge_nf discharge_l park_switch_w park_switch_l
+    global reset_w reset_nf reset_l side dummy_w dummy_nf
 
     set ntop 27.3
     set ygate [expr {$ntop + 0.22}]
     set ytie 25.47
-    set ud 7.5
-    set wd $discharge_w
-    set yd [expr {$ntop - $wd / 2.0}]
-    lmos mds nmos $wd $discharge_l 1 n $ud $yd
+    set wd [expr {$discharge_w / $discharge_nf}]
     set pitch [finger_pitch $wd $discharge_l]
+    set ud [expr {7.51 - $discharge_nf * $pitch / 2.0}]
+    set yd [expr {$ntop - $wd / 2.0}]
+    lmos mds nmos $wd $discharge_l $discharge_nf n $ud $yd
+    set udis [lsd $ud $wd $discharge_l $discharge_nf $discharge_nf]
     set ws $park_switch_w
-    set usw [expr {$ud + 1.02}]
+    set usw 8.52
     set ysw [expr {$ntop - $ws / 2.0}]
     lmos msw nmos $ws $park_switch_l 1 n $usw $ysw
     set swpitch [finger_pitch $ws $park_switch_l]
-    lrect metal1 [expr {$ud + $pitch / 2.0}] [expr {$ysw - 0.2}] [expr {$usw - $swpitch / 2.0}] [expr {$ysw + 0.2}]
+    lrect metal1 $udis [expr {$ysw - 0.2}] [expr {$usw - $swpitch / 2.0}] [expr {$ysw + 0.2}]
+
+    # the discharge sources (contacts 1 and 3) meet under the device
+    set ybar [expr {$yd - $wd / 2.0 - 0.3}]
+    set usrc [lsd $ud $wd $discharge_l $discharge_nf 1]
+    foreach u [list $usrc $udis] {
+        lvwire metal1 $u $ybar $yd 0.2
+    }
+    lhwire metal1 [expr {$usrc - 0.1}] [expr {$udis + 0.1}] $ybar 0.2
     set wr [expr {$reset_w / $reset_nf}]
     set ur 10.0
     set yr [expr {$ntop - $wr / 2.0}]
@@ -802,16 +814,32 @@ proc timing {gate reset} {
         lvwire metal1 $u $yc $yia 0.26
         lvia via1 $u $yia
     }
-    lrect nwell 5.15 [expr {$yc - $wc / 2.0 - 0.35}] 10.85 [expr {$yc + $wc / 2.0 + 0.35}]
+    lrect nwell 5.15 [expr {$yc - $wc / 2.0 - 0.35}] 14.6 [expr {$yc + $wc / 2.0 + 0.35}]
     lhwire metal2 5.35 10.45 $yia
     lhwire metal2 [expr {[lsd $uc $wc $charge_l $charge_nf 0] - 0.15}] 11.65 $yramp
 
-    # ia: discharge drain and gate up to the ia track
-    set udrain [expr {$ud - $pitch / 2.0}]
-    lvia via1 $udrain $yd
-    lvwire metal2 $udrain $yd $yia
-    lrect metal1 [expr {$ud - 0.15}] [expr {$ygate - 0.1}] [expr {$ud + 0.15}] [expr {$ygate + 0.48}]
-    lvia via1 $ud [expr {$ygate + 0.33}]
+    # ia: the discharge drains, tied to their gate strap, up to the ia track
+    set udrain [lsd $ud $wd $discharge_l $discharge_nf 2]
+    lvwire metal1 [lsd $ud $wd $discharge_l $discharge_nf 0] $yd [expr {$ygate + 0.08}] 0.26
+    lrect metal1 [expr {$udrain - 0.15}] $yd [expr {$udrain + 0.15}] [expr {$ygate + 0.48}]
+    lvia via1 $udrain [expr {$ygate + 0.33}]
+    lvwire metal2 $udrain [expr {$ygate + 0.33}] $yia
+
+    # dummy PMOS beside the switch in the same well: every contact on ia, its gate on the inverted gate
+    set wdm [expr {$dummy_w / $dummy_nf}]
+    set udm 13.0
+    lmos mdm pmos $wdm $charge_l $dummy_nf s $udm $yc
+    for {set k 0} {$k <= $dummy_nf} {incr k} {
+        set u [lsd $udm $wdm $charge_l $dummy_nf $k]
+        lvwire metal1 $u $yc $yia 0.26
+        lvia via1 $u $yia
+    }
+    set udmend [lsd $udm $wdm $charge_l $dummy_nf $dummy_nf]
+    lhwire metal2 10.3 [expr {$udmend + 0.15}] $yia
+    set ydmgate [gate_y $yc $wdm s]
+    lrect metal1 [expr {$udm - 0.15}] [expr {$ydmgate - 0.75}] [expr {$udm + 0.15}] [expr {$ydmgate + 0.08}]
+    lstack $udm [expr {$ydmgate - 0.55}] 3 v
+    tag $dummy metal3 [X $udm] [expr {$ydmgate - 0.55}]
 
     # gate: park switch and charge PMOS, reset: reset NMOS
     set ystrap [expr {[gate_y $yc $wc s]}]
@@ -925,12 +953,13 @@ foreach column {vbpc t0 t1 t2 t3 t4} {
 
 # COMPARATORS, TIMING STAGES AND RAMP CAPACITORS
 set cap_u [expr {$ramp_cap_side / 2.0 + 0.9}]
-set cap_y [expr {0.5 + $ramp_cap_side / 2.0 + 0.6}]
-set cap_top [expr {$cap_y + $ramp_cap_side / 2.0 + 0.6}]
+# the top edge stays where the timing stage's wiring meets the plates, whatever the side
+set cap_top 25.1
+set cap_y [expr {$cap_top - $ramp_cap_side / 2.0 - 0.6}]
 set cap [generate "cap_cmim $ramp_cap_side" sg13g2::cap_cmim [list w $ramp_cap_side l $ramp_cap_side]]
-foreach side {-1 1} out {r s} gate {g_a g_b} reset {r_a r_b} name {cra crb} {
+foreach side {-1 1} out {r s} gate {g_a g_b} reset {r_a r_b} dummy {gab gbb} name {cra crb} {
     comparator $out
-    timing $gate $reset
+    timing $gate $reset $dummy
     place $cap $name [X $cap_u] $cap_y
 }
 rect metal5 [expr {$axis - 0.35}] 0.5 [expr {$axis + 0.35}] $cap_top

@@ -4,127 +4,124 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 -400 0 0 {name=p1 lab=inp}
-C {ipin.sym} -400 -380 0 0 {name=p2 lab=inm}
-C {opin.sym} -400 -360 0 0 {name=p3 lab=out}
-C {ipin.sym} -400 -340 0 0 {name=p4 lab=vbp}
-C {ipin.sym} -400 -320 0 0 {name=p5 lab=pd}
-C {ipin.sym} -400 -300 0 0 {name=p6 lab=pdb}
-C {iopin.sym} -400 -280 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -400 -260 0 0 {name=p8 lab=vss}
-T {Not fired: d1 above d2, x low, y high, out low.} -400 -500 0 0 0.25 0.25 {}
-T {FIRST STAGE} 0 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MT l=0.5u w=24u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -180 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 -150 0 0 {name=l2 lab=vbp}
-C {lab_pin.sym} 20 -120 0 0 {name=l3 lab=tail}
-C {lab_pin.sym} 20 -150 0 0 {name=l4 lab=vdd}
-T {tail, about 36 uA from vbp; L=0.5u gives three times the current per gate area of the L=1u diode, about 0.1 pF on vbp} 60 -175 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.25u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=tail}
-C {lab_pin.sym} -20 0 0 0 {name=l6 lab=inp}
-C {lab_pin.sym} 20 30 0 0 {name=l7 lab=d1}
-C {lab_pin.sym} 20 0 0 0 {name=l8 lab=tail}
-T {input pair in its own n-well; wide and L=0.25u for a V_SG near 0.55 V at ss, 1.08 V, -40 C} 60 -15 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=M2 l=0.25u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 120 0 0 {name=l9 lab=tail}
-C {lab_pin.sym} -20 150 0 0 {name=l10 lab=inm}
-C {lab_pin.sym} 20 180 0 0 {name=l11 lab=d2}
-C {lab_pin.sym} 20 150 0 0 {name=l12 lab=tail}
-T {matched to M1} 60 135 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 20 300 0 0 {name=R1 w=0.5e-6 l=9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 20 270 0 0 {name=l13 lab=d1}
-C {lab_pin.sym} 20 330 0 0 {name=l14 lab=vss}
-T {resistor load, about 27 kOhm; it has no threshold to mismatch, which keeps the offset near 3 mV sigma} 80 285 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 20 450 0 0 {name=R2 w=0.5e-6 l=9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 20 420 0 0 {name=l15 lab=d2}
-C {lab_pin.sym} 20 480 0 0 {name=l16 lab=vss}
-T {matched to R1} 80 435 0 0 0.2 0.2 {}
-T {SECOND STAGE} 900 -260 0 0 0.3 0.3 {}
-T {NMOS common-source stage, push-pull: it balances at d1 = d2 whatever the level of d1, so the resistors' spread moves no threshold} 900 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=M5 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -180 0 0 {name=l17 lab=x}
-C {lab_pin.sym} 880 -150 0 0 {name=l18 lab=d1}
-C {lab_pin.sym} 920 -120 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 920 -150 0 0 {name=l20 lab=vss}
-T {pulls x down while not fired} 960 -165 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M7 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 0 {name=l21 lab=m}
-C {lab_pin.sym} 880 0 0 0 {name=l22 lab=d2}
-C {lab_pin.sym} 920 30 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 920 0 0 0 {name=l24 lab=vss}
-T {matched to M5, feeds the PMOS mirror from the reference side} 960 -15 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 150 0 0 {name=M8 l=0.26u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 120 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 880 150 0 0 {name=l26 lab=m}
-C {lab_pin.sym} 920 180 0 0 {name=l27 lab=m}
-C {lab_pin.sym} 920 150 0 0 {name=l28 lab=vdd}
-T {mirror diode} 960 135 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=M6 l=0.26u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 270 0 0 {name=l29 lab=vdd}
-C {lab_pin.sym} 880 300 0 0 {name=l30 lab=m}
-C {lab_pin.sym} 920 330 0 0 {name=l31 lab=x}
-C {lab_pin.sym} 920 300 0 0 {name=l32 lab=vdd}
-T {pulls x up once d2 passes d1 (fired)} 960 285 0 0 0.2 0.2 {}
-T {OUTPUT} 1800 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -150 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -180 0 0 {name=l33 lab=vdd}
-C {lab_pin.sym} 1780 -150 0 0 {name=l34 lab=x}
-C {lab_pin.sym} 1820 -120 0 0 {name=l35 lab=y}
-C {lab_pin.sym} 1820 -150 0 0 {name=l36 lab=vdd}
-T {small, so x carries little load} 1860 -165 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MI1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 0 {name=l37 lab=y}
-C {lab_pin.sym} 1780 0 0 0 {name=l38 lab=x}
-C {lab_pin.sym} 1820 30 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 1820 0 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 150 0 0 {name=MI2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 120 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} 1780 150 0 0 {name=l42 lab=y}
-C {lab_pin.sym} 1820 180 0 0 {name=l43 lab=out}
-C {lab_pin.sym} 1820 150 0 0 {name=l44 lab=vdd}
-T {drives one latch input} 1860 135 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=MI2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 270 0 0 {name=l45 lab=out}
-C {lab_pin.sym} 1780 300 0 0 {name=l46 lab=y}
-C {lab_pin.sym} 1820 330 0 0 {name=l47 lab=vss}
-C {lab_pin.sym} 1820 300 0 0 {name=l48 lab=vss}
-T {POWER-DOWN} 0 600 0 0 0.3 0.3 {}
-T {With the tail off the resistors take d1 and d2 to vss with no current. x and m are clamped at their not-fired levels. On release the pair steers the tail into d1 while the ramp sits at 0 V, so d2, the only drive of the pull-up, stays low and x cannot be pulled toward fired.} 0 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=MC1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 720 0 0 {name=l49 lab=x}
-C {lab_pin.sym} -20 750 0 0 {name=l50 lab=pd}
-C {lab_pin.sym} 20 780 0 0 {name=l51 lab=vss}
-C {lab_pin.sym} 20 750 0 0 {name=l52 lab=vss}
-T {x to vss, not fired; M6 is off, so no current flows} 60 735 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MC2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 870 0 0 {name=l53 lab=vdd}
-C {lab_pin.sym} -20 900 0 0 {name=l54 lab=pdb}
-C {lab_pin.sym} 20 930 0 0 {name=l55 lab=m}
-C {lab_pin.sym} 20 900 0 0 {name=l56 lab=vdd}
-T {m to vdd, holds M6 off; M7 is off with d2 at vss} 60 885 0 0 0.2 0.2 {}
-T {WIRE LOADS} 900 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 900 750 0 0 {name=CWTAIL model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 900 720 0 0 {name=l57 lab=tail}
-C {lab_pin.sym} 900 780 0 0 {name=l58 lab=vss}
-T {tail and pair sources, shared n-well} 960 735 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 900 0 0 {name=CWD1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 900 870 0 0 {name=l59 lab=d1}
-C {lab_pin.sym} 900 930 0 0 {name=l60 lab=vss}
-T {wire load estimate} 960 885 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 1050 0 0 {name=CWD2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 900 1020 0 0 {name=l61 lab=d2}
-C {lab_pin.sym} 900 1080 0 0 {name=l62 lab=vss}
-T {wire load estimate} 960 1035 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 1200 0 0 {name=CWM model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 900 1170 0 0 {name=l63 lab=m}
-C {lab_pin.sym} 900 1230 0 0 {name=l64 lab=vss}
-T {wire load estimate} 960 1185 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 1350 0 0 {name=CWX model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 900 1320 0 0 {name=l65 lab=x}
-C {lab_pin.sym} 900 1380 0 0 {name=l66 lab=vss}
-T {wire load estimate} 960 1335 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 1500 0 0 {name=CWOUT model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 900 1470 0 0 {name=l67 lab=out}
-C {lab_pin.sym} 900 1530 0 0 {name=l68 lab=vss}
-T {wire load estimate} 960 1485 0 0 0.2 0.2 {}
+C {ipin.sym} 420 -370 0 1 {name=PINP lab=inp}
+C {ipin.sym} -20 -370 0 0 {name=PINM lab=inm}
+C {opin.sym} 1000 -330 0 0 {name=POUT lab=out}
+C {ipin.sym} 120 -460 0 0 {name=PVBP lab=vbp}
+C {ipin.sym} -500 -600 0 0 {name=PPD lab=pd}
+C {ipin.sym} -500 -580 0 0 {name=PPDB lab=pdb}
+C {iopin.sym} -350 -520 0 1 {name=PVDD lab=vdd}
+C {iopin.sym} -350 -80 0 1 {name=PVSS lab=vss}
+N -350 -520 -200 -520 {}
+N -200 -520 200 -520 {}
+N 200 -520 560 -520 {}
+N 560 -520 780 -520 {}
+N 780 -520 920 -520 {}
+N -350 -80 -200 -80 {}
+N -200 -80 60 -80 {}
+N 60 -80 340 -80 {}
+N 340 -80 560 -80 {}
+N 560 -80 780 -80 {}
+N 780 -80 920 -80 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 -460 0 0 {name=MT l=0.5u w=24u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 160 -460 120 -460 {}
+N 200 -520 200 -490 {}
+N 200 -430 200 -400 {}
+N 60 -400 90 -400 {}
+N 90 -400 200 -400 {}
+N 200 -400 310 -400 {}
+N 310 -400 340 -400 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 -370 0 0 {name=M2 l=0.25u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -370 0 1 {name=M1 l=0.25u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 20 -370 -20 -370 {}
+N 380 -370 420 -370 {}
+N 60 -370 90 -370 {}
+N 90 -370 90 -400 {}
+N 340 -370 310 -370 {}
+N 310 -370 310 -400 {}
+C {sg13g2_pr/rhigh.sym} 60 -220 0 0 {name=R2 w=0.5e-6 l=9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 340 -220 0 0 {name=R1 w=0.5e-6 l=9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+N 60 -340 60 -280 {}
+N 60 -280 60 -250 {}
+N 60 -190 60 -80 {}
+N 340 -340 340 -280 {}
+N 340 -280 340 -250 {}
+N 340 -190 340 -80 {}
+C {lab_wire.sym} 60 -280 0 0 {name=LD2 lab=d2}
+C {lab_wire.sym} 340 -280 0 0 {name=LD1 lab=d1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 -200 0 1 {name=M7 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 -460 0 1 {name=M8 l=0.26u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 60 -280 -120 -280 {}
+N -120 -280 -120 -200 {}
+N -120 -200 -160 -200 {}
+N -200 -170 -200 -80 {}
+N -200 -520 -200 -490 {}
+N -200 -430 -200 -330 {}
+N -200 -330 -200 -230 {}
+N -160 -460 -120 -460 {}
+N -120 -460 -120 -330 {}
+N -120 -330 -200 -330 {}
+N -120 -460 -120 -505 {}
+N -120 -505 500 -505 {}
+N 500 -505 500 -460 {}
+N 500 -460 520 -460 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -320 -380 0 0 {name=MC2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -300 -350 -300 -330 {}
+N -300 -330 -200 -330 {}
+C {lab_pin.sym} -300 -410 2 0 {name=LSMC2 lab=vdd}
+C {lab_pin.sym} -340 -380 0 0 {name=LGMC2 lab=pdb}
+C {lab_pin.sym} -300 -380 2 0 {name=LBMC2 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 -460 0 0 {name=M6 l=0.26u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 -200 0 0 {name=M5 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 340 -280 480 -280 {}
+N 480 -280 480 -200 {}
+N 480 -200 520 -200 {}
+N 560 -520 560 -490 {}
+N 560 -170 560 -80 {}
+N 560 -430 560 -330 {}
+N 560 -330 560 -230 {}
+C {lab_wire.sym} 560 -330 0 0 {name=LX lab=x}
+C {lab_pin.sym} -200 -200 0 0 {name=LBM7 lab=vss}
+C {lab_pin.sym} -200 -460 0 0 {name=LBM8 lab=vdd}
+C {lab_pin.sym} 560 -460 2 0 {name=LBM6 lab=vdd}
+C {lab_pin.sym} 560 -200 2 0 {name=LBM5 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -280 0 0 {name=MC1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 560 -330 640 -330 {}
+N 640 -330 640 -310 {}
+C {lab_pin.sym} 600 -280 0 0 {name=LGMC1 lab=pd}
+C {lab_pin.sym} 640 -250 2 0 {name=LSMC1 lab=vss}
+C {lab_pin.sym} 640 -280 2 0 {name=LBMC1 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -420 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 -240 0 0 {name=MI1N l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 640 -330 720 -330 {}
+N 740 -420 720 -420 {}
+N 720 -420 720 -330 {}
+N 720 -330 720 -240 {}
+N 720 -240 740 -240 {}
+N 780 -520 780 -450 {}
+N 780 -210 780 -80 {}
+N 780 -390 780 -330 {}
+N 780 -330 780 -270 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -420 0 0 {name=MI2P l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -240 0 0 {name=MI2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 780 -330 860 -330 {}
+N 880 -420 860 -420 {}
+N 860 -420 860 -330 {}
+N 860 -330 860 -240 {}
+N 860 -240 880 -240 {}
+N 920 -520 920 -450 {}
+N 920 -210 920 -80 {}
+N 920 -390 920 -330 {}
+N 920 -330 920 -270 {}
+N 920 -330 1000 -330 {}
+C {lab_pin.sym} 780 -420 2 0 {name=LBI1P lab=vdd}
+C {lab_pin.sym} 780 -240 2 0 {name=LBI1N lab=vss}
+C {lab_pin.sym} 920 -420 2 0 {name=LBI2P lab=vdd}
+C {lab_pin.sym} 920 -240 2 0 {name=LBI2N lab=vss}
+C {lab_pin.sym} 200 -460 2 0 {name=LBMT lab=vdd}
+T {tail from vbp, about 48 uA} 220 -470 0 0 0.2 0.2 {}
+T {pair 10u/0.25u with resistor loads: no mirror pole in the first stage} 100 -330 0 0 0.2 0.2 {}
+T {rhigh 9u, about 29 kOhm: first-stage gain near 6, both outputs at vss in power-down} 100 -160 0 0 0.2 0.2 {}
+T {second stage: x rises when inp passes inm} 580 -140 0 0 0.2 0.2 {}
+T {first inverter trips low (NMOS 2u against PMOS 1u), so it answers before x has swung half way} 700 -180 0 0 0.2 0.2 {}
+T {clamps hold x low and m high in power-down, the not-fired levels} -330 -320 0 0 0.2 0.2 {}

@@ -12,6 +12,8 @@ C {opin.sym} -400 -320 0 0 {name=p5 lab=g_a}
 C {opin.sym} -400 -300 0 0 {name=p6 lab=r_a}
 C {opin.sym} -400 -280 0 0 {name=p7 lab=g_b}
 C {opin.sym} -400 -260 0 0 {name=p8 lab=r_b}
+C {opin.sym} -400 -255 0 0 {name=p11 lab=gab}
+C {opin.sym} -400 -245 0 0 {name=p12 lab=gbb}
 C {iopin.sym} -400 -240 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -220 0 0 {name=p10 lab=vss}
 T {LATCH} 0 -260 0 0 0.3 0.3 {}
@@ -167,33 +169,33 @@ C {lab_pin.sym} 220 1420 0 0 {name=l109 lab=r_a}
 C {lab_pin.sym} 180 1450 0 0 {name=l110 lab=gab}
 C {lab_pin.sym} 220 1480 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 220 1450 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1450 0 0 {name=MRAN4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1450 0 0 {name=MRAN4 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1420 0 0 {name=l113 lab=r_a}
 C {lab_pin.sym} 380 1450 0 0 {name=l114 lab=s}
 C {lab_pin.sym} 420 1480 0 0 {name=l115 lab=ra_n2}
 C {lab_pin.sym} 420 1450 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1570 0 0 {name=MRAN5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1570 0 0 {name=MRAN5 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1540 0 0 {name=l117 lab=ra_n2}
 C {lab_pin.sym} 380 1570 0 0 {name=l118 lab=rn}
 C {lab_pin.sym} 420 1600 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 420 1570 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1000 0 0 {name=MRAIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1000 0 0 {name=MRAIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 970 0 0 {name=l121 lab=vdd}
 C {lab_pin.sym} 680 1000 0 0 {name=l122 lab=r_a}
 C {lab_pin.sym} 720 1030 0 0 {name=l123 lab=rab}
 C {lab_pin.sym} 720 1000 0 0 {name=l124 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1120 0 0 {name=MRAIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1120 0 0 {name=MRAIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1090 0 0 {name=l125 lab=rab}
 C {lab_pin.sym} 680 1120 0 0 {name=l126 lab=r_a}
 C {lab_pin.sym} 720 1150 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 720 1120 0 0 {name=l128 lab=vss}
-T {g_a = NAND(Q, PDB, RAB): the charge switch closes only after r_a has fallen} 1000 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1000 0 0 {name=MGAP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 970 0 0 {name=l129 lab=vdd}
+T {g_a = NOT[(Q + S.RN) . RAB . PDB]: S starts ramp a one gate after comparator b fires, without waiting for Q, and never while R is also high; the switch still closes only after r_a has fallen} 1000 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1000 0 0 {name=MGAP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 970 0 0 {name=l129 lab=ga_p1}
 C {lab_pin.sym} 980 1000 0 0 {name=l130 lab=q}
 C {lab_pin.sym} 1020 1030 0 0 {name=l131 lab=g_a}
 C {lab_pin.sym} 1020 1000 0 0 {name=l132 lab=vdd}
-T {parallel pull-ups open the switch on Q falling} 1060 985 0 0 0.2 0.2 {}
+T {pull-ups open the switch once Q is low and the early start has ended} 1060 985 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MGAP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 1180 1000 0 0 {name=l134 lab=pdb}
@@ -204,28 +206,28 @@ C {lab_pin.sym} 1420 970 0 0 {name=l137 lab=vdd}
 C {lab_pin.sym} 1380 1000 0 0 {name=l138 lab=rab}
 C {lab_pin.sym} 1420 1030 0 0 {name=l139 lab=g_a}
 C {lab_pin.sym} 1420 1000 0 0 {name=l140 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1150 0 0 {name=MGAN1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1150 0 0 {name=MGAN1 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1120 0 0 {name=l141 lab=g_a}
 C {lab_pin.sym} 980 1150 0 0 {name=l142 lab=q}
 C {lab_pin.sym} 1020 1180 0 0 {name=l143 lab=ga_n1}
 C {lab_pin.sym} 1020 1150 0 0 {name=l144 lab=vss}
 T {three in series; the g_a fall closes the charge switch, so it must be sharp} 1060 1135 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1270 0 0 {name=MGAN2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1270 0 0 {name=MGAN2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1240 0 0 {name=l145 lab=ga_n1}
 C {lab_pin.sym} 980 1270 0 0 {name=l146 lab=rab}
 C {lab_pin.sym} 1020 1300 0 0 {name=l147 lab=ga_n2}
 C {lab_pin.sym} 1020 1270 0 0 {name=l148 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1390 0 0 {name=MGAN3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1390 0 0 {name=MGAN3 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1360 0 0 {name=l149 lab=ga_n2}
 C {lab_pin.sym} 980 1390 0 0 {name=l150 lab=pdb}
 C {lab_pin.sym} 1020 1420 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 1020 1390 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1000 0 0 {name=MGAIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1000 0 0 {name=MGAIP l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 970 0 0 {name=l153 lab=vdd}
 C {lab_pin.sym} 1680 1000 0 0 {name=l154 lab=g_a}
 C {lab_pin.sym} 1720 1030 0 0 {name=l155 lab=gab}
 C {lab_pin.sym} 1720 1000 0 0 {name=l156 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1120 0 0 {name=MGAIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1120 0 0 {name=MGAIN l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 1090 0 0 {name=l157 lab=gab}
 C {lab_pin.sym} 1680 1120 0 0 {name=l158 lab=g_a}
 C {lab_pin.sym} 1720 1150 0 0 {name=l159 lab=vss}
@@ -272,28 +274,28 @@ C {lab_pin.sym} 220 2320 0 0 {name=l189 lab=r_b}
 C {lab_pin.sym} 180 2350 0 0 {name=l190 lab=gbb}
 C {lab_pin.sym} 220 2380 0 0 {name=l191 lab=vss}
 C {lab_pin.sym} 220 2350 0 0 {name=l192 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2350 0 0 {name=MRBN4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2350 0 0 {name=MRBN4 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 2320 0 0 {name=l193 lab=r_b}
 C {lab_pin.sym} 380 2350 0 0 {name=l194 lab=r}
 C {lab_pin.sym} 420 2380 0 0 {name=l195 lab=rb_n2}
 C {lab_pin.sym} 420 2350 0 0 {name=l196 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2470 0 0 {name=MRBN5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2470 0 0 {name=MRBN5 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 2440 0 0 {name=l197 lab=rb_n2}
 C {lab_pin.sym} 380 2470 0 0 {name=l198 lab=sn}
 C {lab_pin.sym} 420 2500 0 0 {name=l199 lab=vss}
 C {lab_pin.sym} 420 2470 0 0 {name=l200 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1900 0 0 {name=MRBIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1900 0 0 {name=MRBIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 1870 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} 680 1900 0 0 {name=l202 lab=r_b}
 C {lab_pin.sym} 720 1930 0 0 {name=l203 lab=rbb}
 C {lab_pin.sym} 720 1900 0 0 {name=l204 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 2020 0 0 {name=MRBIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2020 0 0 {name=MRBIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1990 0 0 {name=l205 lab=rbb}
 C {lab_pin.sym} 680 2020 0 0 {name=l206 lab=r_b}
 C {lab_pin.sym} 720 2050 0 0 {name=l207 lab=vss}
 C {lab_pin.sym} 720 2020 0 0 {name=l208 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1900 0 0 {name=MGBP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 1870 0 0 {name=l209 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1900 0 0 {name=MGBP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1870 0 0 {name=l209 lab=gb_p1}
 C {lab_pin.sym} 980 1900 0 0 {name=l210 lab=qb}
 C {lab_pin.sym} 1020 1930 0 0 {name=l211 lab=g_b}
 C {lab_pin.sym} 1020 1900 0 0 {name=l212 lab=vdd}
@@ -307,27 +309,27 @@ C {lab_pin.sym} 1420 1870 0 0 {name=l217 lab=vdd}
 C {lab_pin.sym} 1380 1900 0 0 {name=l218 lab=rbb}
 C {lab_pin.sym} 1420 1930 0 0 {name=l219 lab=g_b}
 C {lab_pin.sym} 1420 1900 0 0 {name=l220 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2050 0 0 {name=MGBN1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2050 0 0 {name=MGBN1 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 2020 0 0 {name=l221 lab=g_b}
 C {lab_pin.sym} 980 2050 0 0 {name=l222 lab=qb}
 C {lab_pin.sym} 1020 2080 0 0 {name=l223 lab=gb_n1}
 C {lab_pin.sym} 1020 2050 0 0 {name=l224 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2170 0 0 {name=MGBN2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2170 0 0 {name=MGBN2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 2140 0 0 {name=l225 lab=gb_n1}
 C {lab_pin.sym} 980 2170 0 0 {name=l226 lab=rbb}
 C {lab_pin.sym} 1020 2200 0 0 {name=l227 lab=gb_n2}
 C {lab_pin.sym} 1020 2170 0 0 {name=l228 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2290 0 0 {name=MGBN3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2290 0 0 {name=MGBN3 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 2260 0 0 {name=l229 lab=gb_n2}
 C {lab_pin.sym} 980 2290 0 0 {name=l230 lab=pdb}
 C {lab_pin.sym} 1020 2320 0 0 {name=l231 lab=vss}
 C {lab_pin.sym} 1020 2290 0 0 {name=l232 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1900 0 0 {name=MGBIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1900 0 0 {name=MGBIP l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 1870 0 0 {name=l233 lab=vdd}
 C {lab_pin.sym} 1680 1900 0 0 {name=l234 lab=g_b}
 C {lab_pin.sym} 1720 1930 0 0 {name=l235 lab=gbb}
 C {lab_pin.sym} 1720 1900 0 0 {name=l236 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2020 0 0 {name=MGBIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2020 0 0 {name=MGBIN l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 1990 0 0 {name=l237 lab=gbb}
 C {lab_pin.sym} 1680 2020 0 0 {name=l238 lab=g_b}
 C {lab_pin.sym} 1720 2050 0 0 {name=l239 lab=vss}
@@ -353,3 +355,45 @@ C {lab_pin.sym} 2000 480 0 0 {name=l250 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2000 600 0 0 {name=CWRB model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 2000 570 0 0 {name=l251 lab=r_b}
 C {lab_pin.sym} 2000 630 0 0 {name=l252 lab=vss}
+T {EARLY START OF EACH RAMP} 1000 1460 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1550 0 0 {name=MGAP4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1520 0 0 {name=l300 lab=vdd}
+C {lab_pin.sym} 980 1550 0 0 {name=l301 lab=s}
+C {lab_pin.sym} 1020 1580 0 0 {name=l302 lab=ga_p1}
+C {lab_pin.sym} 1020 1550 0 0 {name=l303 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1550 0 0 {name=MGAP5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1520 0 0 {name=l304 lab=vdd}
+C {lab_pin.sym} 1180 1550 0 0 {name=l305 lab=rn}
+C {lab_pin.sym} 1220 1580 0 0 {name=l306 lab=ga_p1}
+C {lab_pin.sym} 1220 1550 0 0 {name=l307 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1550 0 0 {name=MGAN4 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1520 0 0 {name=l308 lab=g_a}
+C {lab_pin.sym} 1380 1550 0 0 {name=l309 lab=s}
+C {lab_pin.sym} 1420 1580 0 0 {name=l310 lab=ga_n3}
+C {lab_pin.sym} 1420 1550 0 0 {name=l311 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1550 0 0 {name=MGAN5 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1520 0 0 {name=l312 lab=ga_n3}
+C {lab_pin.sym} 1580 1550 0 0 {name=l313 lab=rn}
+C {lab_pin.sym} 1620 1580 0 0 {name=l314 lab=ga_n1}
+C {lab_pin.sym} 1620 1550 0 0 {name=l315 lab=vss}
+T {S.RN in parallel with Q in the pull-down, and its dual in series with Q in the pull-up} 1000 1620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2450 0 0 {name=MGBP4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 2420 0 0 {name=l316 lab=vdd}
+C {lab_pin.sym} 980 2450 0 0 {name=l317 lab=r}
+C {lab_pin.sym} 1020 2480 0 0 {name=l318 lab=gb_p1}
+C {lab_pin.sym} 1020 2450 0 0 {name=l319 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2450 0 0 {name=MGBP5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2420 0 0 {name=l320 lab=vdd}
+C {lab_pin.sym} 1180 2450 0 0 {name=l321 lab=sn}
+C {lab_pin.sym} 1220 2480 0 0 {name=l322 lab=gb_p1}
+C {lab_pin.sym} 1220 2450 0 0 {name=l323 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2450 0 0 {name=MGBN4 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 2420 0 0 {name=l324 lab=g_b}
+C {lab_pin.sym} 1380 2450 0 0 {name=l325 lab=r}
+C {lab_pin.sym} 1420 2480 0 0 {name=l326 lab=gb_n3}
+C {lab_pin.sym} 1420 2450 0 0 {name=l327 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2450 0 0 {name=MGBN5 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2420 0 0 {name=l328 lab=gb_n3}
+C {lab_pin.sym} 1580 2450 0 0 {name=l329 lab=sn}
+C {lab_pin.sym} 1620 2480 0 0 {name=l330 lab=gb_n1}
+C {lab_pin.sym} 1620 2450 0 0 {name=l331 lab=vss}

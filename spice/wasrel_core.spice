@@ -1,6 +1,6 @@
 * wasrel_core: mirror output branches, timing stage and both comparators
 
-.subckt wasrel_core vbp vbpc t0 t1 t2 t3 t4 vref g_a r_a g_b r_b s r pd pdb vdd vss
+.subckt wasrel_core vbp vbpc t0 t1 t2 t3 t4 vref g_a r_a g_b r_b gab gbb s r pd pdb vdd vss
 
 * MIRROR OUTPUT BRANCHES
 * One branch a ramp, both on the same trim code; they sit interleaved in the drawn core.
@@ -8,7 +8,8 @@ xmirror_a vbp vbpc t0 t1 t2 t3 t4 ia pd vdd vss wasrel_mirror
 xmirror_b vbp vbpc t0 t1 t2 t3 t4 ib pd vdd vss wasrel_mirror
 
 * TIMING STAGE
-xtiming ia ib ramp_a ramp_b g_a r_a g_b r_b vss wasrel_timing
+* gab and gbb, the inverted switch gates from the latch, drive the charge switches' dummies.
+xtiming ia ib ramp_a ramp_b g_a r_a g_b r_b gab gbb vss wasrel_timing
 
 * COMPARATORS
 * Ramp a resets the latch and ramp b sets it, so ramp b charges first after power-down.

@@ -145,6 +145,7 @@ def test_m1_wide_breaks_at_0_2_um(measure):
 def test_m1_two_wide_lines_at_0_2_um(measure):
     figures = measure(lines("Metal1.drawing", (0, 0, 1, 5), (1.2, 0, 2.2, 5)))
     assert figures["m1_wide_count"] == 2
+    assert figures["m1_wide_faced_count"] > 0
     assert figures["m1_wide_space_um"] == pytest.approx(0.2, abs=1e-4)
 
 
@@ -162,6 +163,7 @@ def test_m2_wide_breaks_at_0_22_um(measure):
 def test_m2_short_run_is_not_counted(measure):
     figures = measure(lines("Metal2.drawing", (0, 0, 0.5, 30), (0.72, 0, 0.92, 1.0)))
     assert figures["m2_wide_count"] == 1
+    assert figures["m2_wide_faced_count"] == 0
     assert "m2_wide_space_um" not in figures
 
 
@@ -221,6 +223,7 @@ def test_absent_classes_print_counts_only(measure):
     for prefix, _, _, _ in layout_rules.WIDE_CLASSES:
         assert figures[f"{prefix}_count"] == 0
         assert f"{prefix}_space_um" not in figures
+        assert f"{prefix}_faced_count" not in figures
 
 
 # ERRORS

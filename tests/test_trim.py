@@ -76,3 +76,28 @@ def test_fixture_with_another_root_path_fails(tmp_path):
         'sim_args=["$ROOT/build/wakeup/wasrel_wakeup.vvp"]\n.include $ROOT/other.spice\n')
     with pytest.raises(trim.TrimError):
         trim.fixture(tmp_path)
+
+
+def delayed(scale, delay=1.5e-9):
+    """Frequency with a fixed loop delay, the ramp time scaling with 1 / (60 + code)."""
+    return lambda code: 1 / (2 * (scale * 76 / (60 + code) + delay))
+
+
+@pytest.mark.parametrize("ramp, expected", [(8.92e-9, 16), (7.9e-9, 7), (10.3e-9, 28)])
+def test_first_guess_lands_on_the_code_with_the_same_delay(ramp, expected):
+    measure = delayed(ramp)
+    assert min(range(32), key=lambda c: abs(measure(c) - 48e6)) == expected
+    assert trim.first_guess(measure(16)) == expected
+    code, seen = trim.pick_code(measure)
+    assert code == expected
+    assert len(seen) <= 3
+
+
+def test_first_guess_is_clamped_to_the_range():
+    assert trim.first_guess(30e6) == 31
+    assert trim.first_guess(80e6) == 0
+
+
+def test_first_guess_without_ramp_time_fails():
+    with pytest.raises(trim.TrimError):
+        trim.first_guess(400e6)

@@ -19,7 +19,8 @@ from wasrel.waves import WaveError, read_wrdata, signal
 HALF_PERIOD = 1 / 96e6
 F_LOW, F_HIGH = 1e4, 1e11     # a 100 us record up to well past every pole
 POINTS_PER_DECADE = 40
-CELLS = ["wasrel_bias", "wasrel_mirror", "wasrel_timing", "wasrel_comp", "wasrel_latch", "wasrel_outbuf"]
+CELLS = ["wasrel_bias", "wasrel_pinamp", "wasrel_core", "wasrel_latch", "wasrel_outbuf"]
+PIN_LOAD = "0.2p"             # the most SoC wiring on iref that the datasheet allows
 
 
 class JitterError(Exception):
@@ -59,37 +60,77 @@ def period_jitter(comparator_v, slope, charge_c, current, reset_v):
 
 
 # DECKS
-def common(header, netlist):
-    return f".include {header}\n.include {netlist}\n"
+def common(header, netlist, probe):
+    return f".include {header}\n.include {netlist}\n.include {probe}\n"
 
 
-SINK = """
-vbench vdd_bench 0 {vdd}
+def probe_core(netlist_text):
+    """A copy of wasrel_core, named wasrel_core_probe, with ramp_a brought out as a last port.
+
+    ramp_a is labelled in the drawn core, so the extracted netlist keeps its name. The noise decks drive
+    or hold it from outside. Returns (subcircuit text, whether the core is flat).
+    """
+    lines = netlist_text.splitlines()
+    starts = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "wasrel_core"]]
+    if len(starts) != 1:
+        raise JitterError(f"{len(starts)} definitions of wasrel_core in the netlist, one needed")
+    first = starts[0]
+    last = next((i for i in range(first, len(lines)) if lines[i].lower().startswith(".ends")), None)
+    if last is None:
+        raise JitterError("wasrel_core has no .ends")
+    body = lines[first:last + 1]
+    if len(body) > 1 and body[1].startswith("+"):
+        raise JitterError("a continued .subckt line for wasrel_core is not handled")
+    body[0] = body[0].replace("wasrel_core", "wasrel_core_probe", 1) + " ramp_a"
+    text = "\n".join(body) + "\n"
+    flat = any(line.split()[:1] and "xcomp_a_d1" in line.split() for line in body)
+    return text, flat
+
+
+def difference_node(flat):
+    return "v(xcore.xcomp_a_d1, xcore.xcomp_a_d2)" if flat else "v(xcore.xcomp_a.d1, xcore.xcomp_a.d2)"
+
+
+BIAS = f"""
+vbench vdd_bench 0 {{vdd}}
 iref_feed vdd_bench sink_gate 10u
 xsink_diode sink_gate sink_gate 0 0 sg13_lv_nmos w=4u l=2u ng=2
 xsink_out iref sink_gate 0 0 sg13_lv_nmos w=4u l=2u ng=2
-vdd vdd 0 {vdd}
+rleak iref 0 10meg
+cpin iref 0 {PIN_LOAD}
+vdd vdd 0 {{vdd}}
 vpd pd 0 0
-xbias iref vbp vbpc pd pdb vdd 0 wasrel_bias
+vvref vref_src 0 0.4
+rvref vref_src vref 1k
+xcvref vref 0 cap_cmim w=26u l=26u
+xbias iref vg vbp vbpc pd pdb vdd 0 wasrel_bias
+xpinamp iref vref vg pd pdb vdd 0 wasrel_pinamp
+vt4 t4 0 {{vdd}}
+vt0 t0 0 0
+xlatch_load_r 0 r 0 0 sg13_lv_nmos w=1.5u l=0.13u
+xlatch_load_s 0 s 0 0 sg13_lv_nmos w=1.5u l=0.13u
 """
 
-TRIM16 = "vt4 t4 0 {vdd}\nvt3 t3 0 0\nvt2 t2 0 0\nvt1 t1 0 0\nvt0 t0 0 0\n"
+CORE = "xcore vbp vbpc t0 t0 t0 t0 t4 vref g_a r_a g_b r_b gab gbb s r pd pdb vdd 0 ramp_a wasrel_core_probe\n"
+
+# ramp b parked and in reset in the comparator and current decks
+PARK_B = "vgb g_b 0 {vdd}\nvrb r_b 0 {vdd}\nvgbb gbb 0 0\n"
 
 
-def comparator_deck(head):
-    return f"""* jitter: comparator noise at the trip point
-{head}{SINK}
-vinm inm 0 0.4
-vinp inp 0 dc 0.4 ac 1
-xcomp inp inm out vbp pd pdb vdd 0 wasrel_comp
-xlatch_load 0 out 0 0 sg13_lv_nmos w=1.5u l=0.13u
-.control
+def comparator_deck(head, flat):
+    node = difference_node(flat)
+    return f"""* jitter: comparator noise at the trip point, ramp a held at vref with its switch open
+{head}{BIAS}{PARK_B}vga g_a 0 {{vdd}}
+vra r_a 0 0
+vgab gab 0 0
+vinp ramp_a 0 dc 0.4 ac 1
+{CORE}.control
 set num_threads=1
 ac dec 10 1e4 1e5
-let gain = mag(v(xcomp.d1, xcomp.d2))
+let gain = mag({node})
 let gain0 = gain[0]
 echo "gain = $&gain0"
-noise v(xcomp.d1, xcomp.d2) vinp dec {POINTS_PER_DECADE} {F_LOW} {F_HIGH}
+noise {node} vinp dec {POINTS_PER_DECADE} {F_LOW} {F_HIGH}
 setplot noise1
 set wr_singlescale
 set wr_vecnames
@@ -100,14 +141,15 @@ wrdata comparator_noise.txt onoise_spectrum
 
 
 def current_deck(head):
-    return f"""* jitter: mirror output current noise, code 16, output held at 0.6 V
-{head}{SINK}{TRIM16}
-xmirror vbp vbpc t0 t1 t2 t3 t4 out pd vdd 0 wasrel_mirror
-vsense out hold 0
-vhold hold 0 dc 0.6 ac 1
+    return f"""* jitter: noise of the current that charges ramp a, code 16, ramp held at mid ramp
+{head}{BIAS}{PARK_B}vga g_a 0 0
+vra r_a 0 0
+vgab gab 0 {{vdd}}
+vsense ramp_a hold 0
+vhold hold 0 dc 0.2 ac 1
 hsense sensed 0 vsense 1
 rsensed sensed 0 1meg
-.control
+{CORE}.control
 set num_threads=1
 op
 let current = i(vsense)
@@ -123,23 +165,22 @@ wrdata current_noise.txt onoise_spectrum
 
 
 def ramp_deck(head):
-    return f"""* jitter: ramp slope, and reset noise on the ramp with its reset switch closed
-{head}{SINK}{TRIM16}
-xmirror_a vbp vbpc t0 t1 t2 t3 t4 ia pd vdd 0 wasrel_mirror
-xmirror_b vbp vbpc t0 t1 t2 t3 t4 ib pd vdd 0 wasrel_mirror
-vga g_a 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0)
+    return f"""* jitter: ramp slope, and reset noise on ramp b with its reset switch closed
+{head}{BIAS}vga g_a 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0)
+vgab gab 0 pwl(0 0 1n 0 1.05n {{vdd}})
 vra r_a 0 pwl(0 {{vdd}} 0.9n {{vdd}} 0.95n 0)
 vgb g_b 0 {{vdd}}
+vgbb gbb 0 0
 vrb r_b 0 dc {{vdd}} ac 1
-xtiming ia ib ramp_a ramp_b g_a r_a g_b r_b 0 wasrel_timing
+xcore vbp vbpc t0 t0 t0 t0 t4 vref g_a r_a g_b r_b gab gbb s r pd pdb vdd 0 wasrel_core
 .control
 set num_threads=1
 tran 10p 10n
-meas tran low when v(ramp_a)=0.15 rise=1
-meas tran high when v(ramp_a)=0.25 rise=1
+meas tran low when v(xcore.ramp_a)=0.15 rise=1
+meas tran high when v(xcore.ramp_a)=0.25 rise=1
 let slope = 0.1 / (high - low)
 echo "slope = $&slope"
-noise v(ramp_b) vrb dec {POINTS_PER_DECADE} {F_LOW} {F_HIGH}
+noise v(xcore.ramp_b) vrb dec {POINTS_PER_DECADE} {F_LOW} {F_HIGH}
 setplot noise1
 set wr_singlescale
 set wr_vecnames
@@ -189,8 +230,12 @@ def spectrum(path):
 
 def estimate(folder, header, netlist, spiceinit):
     """Components and total of the period jitter for one netlist, in s."""
-    head = common(header, netlist)
-    comparator = run_deck(folder, "comparator", comparator_deck(head), spiceinit)
+    folder.mkdir(parents=True, exist_ok=True)
+    probe, flat = probe_core(Path(netlist).read_text())
+    probe_path = folder / "core_probe.spice"
+    probe_path.write_text(probe)
+    head = common(header, netlist, probe_path)
+    comparator = run_deck(folder, "comparator", comparator_deck(head, flat), spiceinit)
     current = run_deck(folder, "current", current_deck(head), spiceinit)
     ramp = run_deck(folder, "ramp", ramp_deck(head), spiceinit)
 

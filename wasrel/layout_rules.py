@@ -167,9 +167,10 @@ def segment_gap(first, second):
 
 
 def narrowest_space(metal, wide, run_dbu, reach_dbu):
-    """Smallest space in dbu between wide and facing metal over a parallel run above run_dbu.
+    """Smallest space in dbu between wide and facing metal over a parallel run above run_dbu, and the
+    number of facing edge pairs found at that search distance.
 
-    None when no metal faces the wide part over such a run within reach_dbu.
+    (None, 0) when no metal faces the wide part over such a run within reach_dbu.
     """
     # Check unshielded. Shielded, as the kit deck runs it, a wide line's own edge hides the space to
     # another wide line, and two 1 um Metal1 lines 0.2 um apart pass M1.e.
@@ -177,9 +178,9 @@ def narrowest_space(metal, wide, run_dbu, reach_dbu):
     while True:
         pairs = metal.separation_check(wide, search, min_projection=run_dbu + 1, shielded=False)
         if not pairs.is_empty():
-            return min(segment_gap(pair.first, pair.second) for pair in pairs.each())
+            return min(segment_gap(pair.first, pair.second) for pair in pairs.each()), pairs.count()
         if search > reach_dbu:
-            return None
+            return None, 0
         search *= 2
 
 
@@ -214,7 +215,8 @@ def measure(layout, cell, layer_map):
         figures.append((f"{prefix}_count", wide.count()))
         if wide.is_empty():
             continue
-        space = narrowest_space(metal, wide, round(run_um / dbu), reach)
+        space, faced = narrowest_space(metal, wide, round(run_um / dbu), reach)
+        figures.append((f"{prefix}_faced_count", faced))
         if space is None:
             notes.append(f"{layer}: {wide.count()} wide shapes (over {width_um} um), none faced by metal "
                          f"over a run above {run_um} um, so {prefix}_space_um is not printed")

@@ -18,6 +18,8 @@ from wasrel.waves import WaveError, crossings, read_wrdata, signal
 TARGET_HZ = 48e6
 CODES = range(32)
 NOMINAL_CODE = 16
+BASE_UNITS = 60          # mirror units always on; the code adds legs of 1 to 16 units
+LOOP_DELAY_GUESS = 1.5e-9   # the drawn core's loop delay at tt, a starting point for the search
 PICK_VDD, PICK_TEMP = 1.2, 27.0
 SUPPLIES = (1.08, 1.2, 1.32)
 TEMPERATURES = (-40.0, 27.0, 105.0)
@@ -29,10 +31,26 @@ class TrimError(Exception):
     """A run that failed, or frequencies that no code can bracket."""
 
 
-def pick_code(measure, target=TARGET_HZ):
-    """Code whose frequency lies closest to target, by bisection on a frequency that rises with code.
+def first_guess(nominal, target=TARGET_HZ, delay=LOOP_DELAY_GUESS):
+    """Code expected to hit target, from the frequency at the nominal code.
 
-    measure(code) returns the frequency in Hz. Returns (code, {code: frequency}).
+    The ramp time scales with 1 / current, and the current with the base units plus the code; the loop
+    delay is taken as fixed. The search walks on from here, so a rough delay costs a run or two.
+    """
+    ramp_now = 0.5 / nominal - delay
+    ramp_wanted = 0.5 / target - delay
+    if not (ramp_now > 0 and ramp_wanted > 0):
+        raise TrimError(f"no ramp time left at {nominal / 1e6:.3f} MHz with {delay * 1e9:.2f} ns of loop delay")
+    code = round((BASE_UNITS + NOMINAL_CODE) * ramp_now / ramp_wanted - BASE_UNITS)
+    return min(max(code, CODES[0]), CODES[-1])
+
+
+def pick_code(measure, target=TARGET_HZ):
+    """Code whose frequency lies closest to target, on a frequency that rises with code.
+
+    Starts at the first guess from the nominal code and walks one code at a time until two neighbours
+    bracket target or the range ends. measure(code) returns the frequency in Hz. Returns
+    (code, {code: frequency}).
     """
     seen = {}
 
@@ -41,22 +59,18 @@ def pick_code(measure, target=TARGET_HZ):
             seen[code] = measure(code)
         return seen[code]
 
-    low, high = CODES[0], CODES[-1]
-    if frequency(NOMINAL_CODE) >= target:
-        high = NOMINAL_CODE
-    else:
-        low = NOMINAL_CODE
-    while high - low > 1:
-        middle = (low + high) // 2
-        if frequency(middle) >= target:
-            high = middle
-        else:
-            low = middle
-    candidates = [code for code in (low, high) if code in seen or code in (CODES[0], CODES[-1])]
-    best = min(candidates, key=lambda code: abs(frequency(code) - target))
+    code = first_guess(frequency(NOMINAL_CODE), target)
+    while True:
+        below = frequency(code) < target
+        step = 1 if below else -1
+        following = code + step
+        if following not in CODES or (frequency(following) < target) != below:
+            break
+        code = following
     ordered = sorted(seen)
     if any(seen[a] >= seen[b] for a, b in zip(ordered, ordered[1:])):
         raise TrimError(f"frequency does not rise with code: {seen}")
+    best = min(seen, key=lambda c: abs(seen[c] - target))
     return best, seen
 
 
@@ -103,14 +117,14 @@ def fixture(root):
     return text
 
 
-def deck_text(header, netlist, root, code, vdd, temp):
+def deck_text(header, netlist, root, code, vdd, temp, probes=("v(clk_raw)",)):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    saved = " ".join(probes)
     return f"""* trim run: code {code}, {vdd} V, {temp} C
 .include {header}
 .include {netlist}
 .temp {temp}
 .param vdd={vdd}
-.include {root}/spice/wasrel_core.spice
 .include {root}/spice/wasrel.spice
 .include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
@@ -126,11 +140,11 @@ rpor por_src por 1k
 
 .control
 set num_threads=1
-save v(clk_raw)
+save {saved}
 tran 50p {RUN_NS}n
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(clk_raw)
+wrdata wave.txt {saved}
 .endc
 .end
 """
@@ -144,10 +158,11 @@ class Runner:
         self.ngspice = os.environ.get("NGSPICE", "ngspice")
         self.spiceinit = Path(header).with_name(".spiceinit")
 
-    def frequency(self, code, vdd, temp):
+    def waves(self, code, vdd, temp, probes=("v(clk_raw)",)):
+        """The waveforms of one whole-oscillator run, with clk_raw and any other probes."""
         folder = self.work / f"code{code}_{vdd:g}V_{temp:g}C"
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "run.sp").write_text(deck_text(self.header, self.netlist, self.root, code, vdd, temp))
+        (folder / "run.sp").write_text(deck_text(self.header, self.netlist, self.root, code, vdd, temp, probes))
         link = folder / COUNTER_LINK
         if not link.is_symlink():
             link.symlink_to(Path(self.root, COUNTER).resolve())
@@ -158,10 +173,16 @@ class Runner:
         if done.returncode != 0:
             raise TrimError(f"ngspice failed in {folder} (exit {done.returncode})")
         try:
-            waves = read_wrdata(folder / "wave.txt")
-            return clock_frequency(signal(waves, "time"), signal(waves, "v(clk_raw)"), vdd)
+            return read_wrdata(folder / "wave.txt")
         except WaveError as error:
             raise TrimError(f"{folder}: {error}") from None
+
+    def frequency(self, code, vdd, temp):
+        waves = self.waves(code, vdd, temp)
+        try:
+            return clock_frequency(signal(waves, "time"), signal(waves, "v(clk_raw)"), vdd)
+        except WaveError as error:
+            raise TrimError(f"code {code}, {vdd} V, {temp} C: {error}") from None
 
 
 def main(argv=None):

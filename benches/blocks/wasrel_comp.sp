@@ -1,5 +1,8 @@
 wasrel_comp block bench
 
+* The comparator is simulated alone from its schematic; the drawn one is judged inside the core.
+.include $ROOT/build/netlist/wasrel_comp.spice
+
 * SUPPLIES
 * The cell has its own supply source so that its current is measured alone.
 Vdd vdd 0 {vdd}

@@ -11,58 +11,75 @@ other. A discharge NMOS at each charge-switch node sinks the mirror current whil
 open and parks the node where the switch conducts, so no parasitic charge dumps into the ramp
 capacitor when the switch closes and none is taken from it.
 
-    iref --> [bias] --vbp,vbpc--> [mirror a] --ia--> +--------+ ramp_a --> [comp a] --> R --+
-                     |            [mirror b] --ib--> | timing | ramp_b --> [comp b] --> S --+
-    trim[4:0] -------+----------------+              +--------+   vref --+                  |
-                                                      ^ g_a r_a g_b r_b                     |
-                                                      +-------------- [latch] <------------+
-    pd --> every block                                                  | Q
+    iref --> [bias + pinamp] --vbp,vbpc--> [mirror a] --ia--> +--------+ ramp_a --> [comp a] --> R --+
+      vref --^        |                   [mirror b] --ib--> | timing | ramp_b --> [comp b] --> S --+
+    trim[4:0] --------+------------------------+               +--------+   vref --+                  |
+                                                    ^ g_a r_a g_b r_b gab gbb                        |
+                                                    +-------------------- [latch] <-----------------+
+    pd --> every block                                                       | Q
                                                    clk_raw <--- [outbuf] <-- en <-- [wake-up counter] <-- por
                                                    clk <--------+                      +--> ready
 
-This is a first cut on transistors: every analog block is drawn as a schematic and simulated
-with estimated wire loads, and nothing is laid out yet.
+The iref pin is held at vref by a loop: wasrel_pinamp compares the pin with vref and drives the
+gate of a follower in wasrel_bias, so the pin does not follow vdd and the SoC's sink keeps about
+0.39 V. The reference branch is cascoded like every mirror output branch. Each charge switch has a
+dummy of half its size on the inverted gate (gab, gbb from the latch), which cancels the switch's
+gate kick; the discharge NMOS then parks the switch node near the level the switch conducts at.
+
+The core (both mirror branches, the timing stage and both comparators) is drawn by one Magic
+script, layout/wasrel_core.tcl, and signed off in its own configuration, signoff/wasrel_core.toml
+(DRC, LVS, extraction, the core bench, area and the project's own layout-rule measurement). The
+macro's configuration, signoff/wasrel.toml, simulates that extracted core with the other cells as
+schematics (bias, pin amplifier, latch and output buffer keep their estimated wire loads).
 
 ## Results
 
-Every figure is from the schematic (no layout is extracted yet), from the whole oscillator with
-the counter co-simulated, in the run of `signoff run signoff/wasrel.toml` that `make record`
-keeps in runs/signoff_run.txt, with every figure that each bench printed at each corner in
-runs/signoff_figures.txt. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot
-(1.32 V, 105 C).
+Figures from the extracted core are marked E, from schematics S. They come from the runs that
+`make record` keeps: runs/signoff_run.txt and runs/signoff_figures.txt for signoff/wasrel.toml,
+runs/signoff_core_run.txt for signoff/wasrel_core.toml. Corners are tt (1.2 V, 27 C), ss_cold
+(1.08 V, -40 C, wcs passives) and ff_hot (1.32 V, 105 C, bcs passives).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt: frequency at code 16 | 46.56 to 49.44 MHz | 48.08 | | | met |
-| function_corners: frequency at code 16 | 40 to 57.6 MHz | 48.08 | 40.34 | 55.05 | met, 0.34 MHz of margin at ss_cold |
-| freq_error: error after trim over supply and temperature | at most 3% | 5.17 (code 16) | 6.00 (code 26) | 5.16 (code 7) | unmet, pending |
-| untrimmed error at code 16 (reported) | none | 0.17% | 10.6% | 11.9% | reported |
-| duty | 47 to 53% | 49.66 | 49.50 | 49.73 | met |
-| duty_mismatch, 16 samples at tt | 47 to 53% | 48.97 to 50.39 | | | met |
-| charge, ramp a and b | 0.7 to 1.3 | 0.943, 0.946 | 0.940, 0.940 | 0.955, 0.957 | met |
-| idd_active | at most 600 uA | 248.7 | | | met |
-| idd_pd | at most 2 uA | | | 0.455 | met |
-| wake, on clk | at most 500 ns | 236.7 | 281.8 | 205.0 | met |
-| wake_min_pulse | at least 40% | 48.07 | 46.99 | 49.16 | met |
-| startup, from vdd at 1.08 V | at most 500 ns | 40.7 | 45.3 | 111.3 | met |
-| jitter, period (estimate from .noise) | at most 40 ps (stretch 20) | 25.1 | | | met; stretch missed |
-| iref_ua into the macro (printed) | none | 10.69 | 9.99 | 11.19 | reported |
+| function_tt: frequency at code 16 (E) | 46.56 to 49.44 MHz | 47.86 | | | met |
+| function_corners: frequency at code 16 (E) | 40 to 57.6 MHz | 47.86 | 42.77 | 53.23 | met |
+| freq_error: error after trim over supply and temperature (E) | at most 3% (stretch 1.5%) | 1.40 (code 16) | 1.85 (code 25) | 1.33 (code 8) | met; stretch missed at ss_cold |
+| untrimmed error at code 16 (E, reported) | none | 0.30% | 9.36% | 10.02% | reported |
+| duty (E) | 47 to 53% | 49.73 | 49.52 | 49.78 | met |
+| duty_mismatch, 16 samples at tt (E) | 47 to 53% | 49.37 to 50.45 | | | met |
+| charge, ramp a and b (E) | 0.7 to 1.3 | 0.912, 0.958 | 0.792, 0.855 | 0.978, 1.040 | met |
+| core_charge, the core alone (E) | 0.7 to 1.3 | 1.085 to 1.218 over the three corners | | | met |
+| idd_active (E) | at most 600 uA | 305.6 | | | met |
+| idd_pd (E) | at most 2 uA | | | 1.03 | met |
+| wake, on clk (E) | at most 500 ns | 258.0 | 302.5 | 225.2 | met |
+| wake_min_pulse (E) | at least 40% | 45.43 | 41.70 | 48.91 | met, 1.7 points of margin at ss_cold |
+| startup, from vdd at 1.08 V (E) | at most 500 ns | 29.5 | 35.9 | 29.7 | met |
+| jitter, period (estimate from .noise) | at most 40 ps (stretch 20) | 19.87 (E), 22.29 (S) | | | met; stretch met on E |
+| drawn core area | reported | 3402 um2 (58.5 x 58.2 um) | | | reported |
+| iref_ua into the macro (E, printed) | none | 9.98 | 9.77 | 10.17 | reported |
 
-Project rows, in the same run: wake_min_pulse_mismatch 47.28 to 48.92% over 16 samples at tt
-(at least 40%); comp_wake_peak 0.049 to 0.067 mV (at most 100 mV); powerup_hold 8 cycles,
-powerup_no_early_clk 0 and powerup_ready 1 at every corner. The planted fault that removes both
-discharge NMOS devices is caught by the charge row (3.34 to 6.78). The model, the counter's logic
-bench, reset test and flow, and the layout are not built yet; their rows are pending.
+Project rows, in the same runs: pin loop (S, with the extracted core as its load and 0.2 pF on
+the pin) phase margin 58.3 to 74.3 degrees, loop gain 25.1 to 28.4 dB, pin 387.6 to 393.9 mV,
+settled within 1% in 82 to 137 ns after release, overshoot 0.1 to 23.4%; mirror_top (E, at
+1.08 V) at least 0.999; latch with both comparators high opens both switches and resets both
+ramps at every corner (S); wake_min_pulse_mismatch at least 44.37% over 16 samples at tt (E);
+comp_wake_peak 0.095 to 0.124 mV (S); powerup_hold 8 cycles, powerup_no_early_clk 0 and
+powerup_ready 1 at every corner (E). The core's layout rules: LU.b 2.55 um (at most 20), Metal1
+wide-line space 0.54 um, Metal3 wide-line space 18.08 um, and no other wide-metal class with
+anything to measure. Both planted faults of signoff/wasrel_core.toml are caught: the discharge
+NMOS removed (core_charge) and the dummy's gate labelled with the switch gate (LVS).
 
-Open items, with their reasons, are listed in signoff/pending, which CI prints.
+The model, the counter's logic bench, reset test and flow, and the datasheet are not built yet;
+their rows are open. Open items, with their reasons, are listed in signoff/pending, which CI
+prints.
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| iref | input | 10 uA sunk by the SoC; the pin is disconnected and clamped to vss in power-down |
-| vref | input | 0.4 V reference, gate load only, 1 pF on the macro |
+| iref | input | 10 uA sunk by the SoC, held at vref by the macro; at most 0.2 pF of wiring; disconnected and clamped to vss in power-down |
+| vref | input | 0.4 V reference, gate load only, 1 pF on the macro; must be valid before pd is released |
 | pd | input | power-down, active high |
 | trim0 to trim4 | input | static trim code, 16 is nominal |
 | por | input | power-on reset from the SoC, to the wake-up counter, active high |
@@ -71,51 +88,67 @@ Open items, with their reasons, are listed in signoff/pending, which CI prints.
 | ready | output | wake-up done, from the counter |
 
 The SoC must move its own clock off clk before it raises pd, because entering power-down cuts the
-clk pulse in flight. A supply that ramps with pd low needs por held high until the supply is good,
-because only pd and por reset the counter.
+clk pulse in flight (runs/pd_entry.txt). A supply that ramps with pd low needs por held high until
+the supply is good, because only pd and por reset the counter. The mirror current follows vref, so
+the oscillator runs only once vref is valid.
 
 ## Layout of the sources
 
 | Path | Contents |
 |---|---|
-| schematic/ | leaf cells as xschem schematics: wasrel_bias, wasrel_mirror, wasrel_timing, wasrel_comp, wasrel_latch, wasrel_outbuf |
+| schematic/ | leaf cells as xschem schematics: wasrel_bias, wasrel_pinamp, wasrel_mirror, wasrel_timing, wasrel_comp, wasrel_latch, wasrel_outbuf |
 | spice/ | hand-written upper levels: wasrel_core (mirror branches, timing stage, comparators) and wasrel (the macro) |
+| layout/ | wasrel_core.tcl, the Magic script of the drawn core, and the step that adds the resistor layers Magic leaves out |
 | rtl/ | the wake-up counter in SystemVerilog (8 cycles by parameter) |
-| benches/ | ngspice decks (osc, pd, powerup), their shared fixture, the comparator's block bench (comp) and the d_cosim wrapper |
-| wasrel/ | Python measurement code: osc and powerup post scripts, the trim search, the jitter estimate and the layout-rule measurement |
-| tests/ | pytest tests of that code, their inputs in tests/cases/, and the planted fault in tests/faults/ |
-| signoff/ | the configuration, the locked limits (an unchanged copy) and the open items |
-| doc/ | the design review table and a note for each design failure |
+| benches/ | ngspice decks (osc, pd, powerup, core, pd_entry), their shared fixture, block benches in benches/blocks, the d_cosim wrapper, and the configurations of the recorded runs (records.toml, records_core.toml) |
+| wasrel/ | Python measurement code: osc and powerup post scripts, the trim search, the jitter estimate, the frequency budget and the layout-rule measurement |
+| tests/ | pytest tests of that code, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the two configurations, the locked limits (unchanged copies) and the open items |
+| doc/ | the design review table, the frequency budget and a note for each design failure |
+| runs/ | recorded runs, each file saying which target wrote it |
 
 ## Running it
 
 The project needs `signoff`, the machine's sign-off command. It is the project's sign-off, and only
 a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is
-on the open list. It also needs ngspice 45 with d_cosim and Icarus support, xschem, Icarus Verilog
-and the IHP SG13G2 kit under $PDK_ROOT. Python packages (numpy, scipy, pytest, klayout) come from PyPI into
-build/venv; no Debian package is installed.
+on the open list. It also needs ngspice 45 with d_cosim and Icarus support, xschem, Magic, Icarus
+Verilog and the IHP SG13G2 kit under $PDK_ROOT. Python packages (numpy, scipy, pytest, klayout) come
+from PyPI into build/venv; no Debian package is installed.
 
     make typical    # builds everything, then the whole oscillator at tt, printing its figures
-    make check      # builds everything, runs the tests and the whole sign-off (the CI test command)
+    make check      # builds everything, runs the tests and signoff run on every configuration (the CI test command)
 
-`make` alone builds the leaf netlists from the schematics and compiles the counter for d_cosim.
-Generated netlists live in build/ and are not committed. `make charge-codes` records the charge
-figure at codes 0 and 31 at ss_cold and ff_hot in runs/charge_codes.txt, outside CI.
+`make` alone builds the leaf netlists from the schematics, the drawn core's GDS and LVS netlist,
+and compiles the counter for d_cosim. Generated netlists and the GDS live in build/ and are not
+committed. Recorded runs, outside CI: `make record` (both sign-offs), `make crossings` (each block's
+shortest bench at slow and cold, fast and hot at 1.08 V, and passives against transistors, and the
+trim search at ss_cold over four mismatch seeds), `make pd-entry` (power-down entry 1 ns after a
+clk_raw edge), `make budget` (the frequency budget per source) and `make charge-codes` (the charge
+figure at codes 0 and 31 at ss_cold and ff_hot, not recorded for the drawn core yet). In runs/crossings.txt
+the osc bench reads missed on function_tt, a row set at tt alone that the crossings run at other
+corners; the core bench misses core_charge at ff, 1.08 V, 105 C, which is listed in signoff/pending.
+The trim search at ss_cold over four mismatch seeds picks codes 23 to 25 and gives 1.85 to 2.19%.
 
-The ramp capacitors are set from the loop delay simulated at tt: with 1.26 ns of loop delay at
-code 16, C = (10.42 ns - 1.26 ns) x 38 uA / 0.4 V less about 40 fF of ramp-node parasitics, so
-each ramp is a 23.4 um x 23.4 um cap_cmim.
+The ramp capacitors are set from the extracted core at tt: 22.9 um x 22.9 um cap_cmim gives
+47.86 MHz at code 16. The extracted core holds about 570 transistors, because every mirror unit
+and comparator finger is its own device, so a whole-oscillator microsecond takes about 6 minutes
+on one core; CI runs every configuration whole in about half an hour on 8 cores.
 
 ## Benches
 
 | Bench | Form | Figures |
 |---|---|---|
-| osc | deck, pd released at 20 ns, 1 us, post script wasrel.osc | freq_mhz, duty_pct, charge_ratio for each ramp, idd_ua, iref_ua, wake_ns on clk, min_pulse_pct over clk_raw and clk |
+| osc | deck, pd released at 20 ns, 600 ns, post script wasrel.osc | freq_mhz, duty_pct, charge_ratio for each ramp, idd_ua, iref_ua, wake_ns on clk, min_pulse_pct over clk_raw and clk |
 | pd | deck, pd held, 300 ns | idd_ua from a transient, iref_pin_mv, clk_max_mv |
 | powerup | deck, 1 us supply ramp with pd low and por released at 1.02 us, post script wasrel.powerup | start_ns on clk_raw from vdd reaching 1.08 V, held_cycles, early_clk_edges, ready_high |
-| comp | deck, the comparator alone, pd released at 40 ns with its ramp at 0 V, then three ramps | wake_peak_mv (output peak before the first ramp), delay_ps, recovery_ps, idd_ua, pd_idd_ua |
-| trim | command wasrel.trim, 14 runs of 250 ns | trim_code, freq_error_pct, untrimmed_error_pct |
+| comp | deck, the comparator's schematic alone, pd released at 40 ns with its ramp at 0 V, then three ramps | wake_peak_mv (output peak before the first ramp), delay_ps, recovery_ps, idd_ua, pd_idd_ua |
+| pinloop | deck, bias and pin amplifier with the core as load and 0.2 pF on the pin; transient from pd release, then ac with the loop broken at the amplifier's input | settle_ns, overshoot_pct, pin_mv, loop_gain_db, ugf_mhz, phase_margin_deg |
+| mirror | deck at 1.08 V, the core charging ramp a through kit-cell phases and one more mirror branch held at the switch node's highest and mid-ramp voltages | top_v, mid_v, top_ua, mid_ua, top_ratio |
+| latch | deck, the latch from every node at 0 V with both comparator outputs high | closed_switches, released_resets |
+| trim | command wasrel.trim: a first guess from code 16, a walk to the bracketing codes, then 8 runs over supply and temperature, 250 ns each | trim_code, freq_error_pct, untrimmed_error_pct |
 | jitter | command wasrel.jitter, .noise on the configured and the schematic netlist | comparator_ps, current_ps, reset_ps, period_jitter_ps, period_jitter_schematic_ps |
+| core (wasrel_core.toml) | deck, the drawn core alone, bias cells from their schematics, phases from kit cells, comparator outputs into a latch cell | charge_ratio for each ramp |
+| rules (wasrel_core.toml) | command wasrel.layout_rules on the core's GDS | see Layout rules |
 
 Every bench sinks iref through a kit NMOS mirror fed with 10 uA, with 10 MOhm beside it, feeds
 vref and the digital pins through 1 kOhm with 50 ps edges, loads clk with 50 fF and clk_raw with
@@ -124,13 +157,12 @@ kit sg13g2_buf_1.
 
 The charge figure is the charge into the ramp capacitor in the 200 ps after the charge switch's
 gate crosses half the supply, over the mid-ramp current (the slope between 0.15 and 0.25 V) times
-200 ps, at the first closing after 800 ns, for each ramp. The jitter figures are estimates:
+200 ps, at the first closing after 450 ns, for each ramp. The jitter figures are estimates:
 ngspice has no periodic noise analysis, so each half period adds the comparator's input noise
 (integrated over 10 kHz to 100 GHz at the first stage's output, over its gain) over the ramp
-slope, the mirror current's noise integrated over a half period, and the reset switch's kT/C.
-
-No block here has a feedback amplifier or a self-biased loop, so there is no stability or
-start-up row beyond the oscillator's own start-up (the powerup bench).
+slope, the noise of the current that charges the ramp (with the pin loop and 0.2 pF on the pin)
+integrated over a half period, and the reset switch's kT/C. On the core the decks reach ramp_a,
+which is labelled in the drawn core, through a copy of the core with ramp_a as a port.
 
 ## Layout rules
 
@@ -150,11 +182,12 @@ not in the class.
 | mN_wide10_space_um | the same beside lines wider than 10 um, run above 10 um | M1.f, Mn.f |
 | tm2_wide_space_um | the same beside TopMetal2 wider than 5 um outside IND, run above 50 um | TM2.bR (recommended) |
 | mN_wide_count, mN_wide10_count, tm2_wide_count | wide shapes in each class | |
+| mN_wide_faced_count, ... | edge pairs where metal faces a wide shape over a long enough run, printed once the class has wide shapes | |
 
 Distances are Euclidean. LU.b is found by growing the ties with a 128-sided disc, which reads high
 by at most 0.03%, and spaces are rounded down to 0.1 nm. A class with no wide shape prints only its
-count, and a class whose wide shapes face no metal over a long enough run prints its count and a
-note on stderr. Without N+ or without any tie, lu_b_max_um is not printed. A missing or unreadable
+count, and a class whose wide shapes face no metal over a long enough run prints its count, a faced
+count of 0 and a note on stderr. Without N+ or without any tie, lu_b_max_um is not printed. A missing or unreadable
 GDS or layer map, a GDS with several top cells and no `--cell`, or a `--netlist` that lacks the
 measured cell stops the command with an error.
 
