@@ -54,3 +54,35 @@ def test_printed_value_must_be_a_number():
         jitter.printed("slope = \n", "slope")
     with pytest.raises(jitter.JitterError):
         jitter.printed("", "gain")
+
+
+CORE_FLAT = """* extracted
+.subckt wasrel_core vbp vbpc vdd vss
+X0 xcomp_a_d1 ramp_a xcomp_a_net1 xcomp_a_net1 sg13_lv_pmos w=1u l=0.25u
+.ends
+"""
+
+CORE_HIERARCHICAL = """.subckt wasrel_core vbp vbpc vdd vss
+xcomp_a ramp_a vref r vbp pd pdb vdd vss wasrel_comp
+.ends wasrel_core
+.subckt wasrel_comp inp inm out vbp pd pdb vdd vss
+.ends
+"""
+
+
+def test_probe_core_brings_ramp_a_out_and_knows_a_flat_core():
+    text, flat = jitter.probe_core(CORE_FLAT)
+    assert text.splitlines()[0] == ".subckt wasrel_core_probe vbp vbpc vdd vss ramp_a"
+    assert text.splitlines()[-1] == ".ends"
+    assert flat
+    text, flat = jitter.probe_core(CORE_HIERARCHICAL)
+    assert text.splitlines()[0].endswith(" ramp_a")
+    assert "wasrel_comp inp" not in text
+    assert not flat
+
+
+@pytest.mark.parametrize("netlist", ["", CORE_FLAT + CORE_FLAT, CORE_FLAT.replace(".ends\n", ""),
+                                     CORE_FLAT.replace("vbpc vdd vss\n", "vbpc\n+ vdd vss\n")])
+def test_probe_core_refuses_a_missing_doubled_open_or_continued_core(netlist):
+    with pytest.raises(jitter.JitterError):
+        jitter.probe_core(netlist)
