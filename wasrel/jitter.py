@@ -64,11 +64,11 @@ def common(header, netlist, probe):
     return f".include {header}\n.include {netlist}\n.include {probe}\n"
 
 
-def probe_core(netlist_text):
-    """A copy of wasrel_core, named wasrel_core_probe, with ramp_a brought out as a last port.
+def probe_core(netlist_text, nets=("ramp_a",)):
+    """A copy of wasrel_core, named wasrel_core_probe, with inner nets (ramp_a) brought out as last ports.
 
-    ramp_a is labelled in the drawn core, so the extracted netlist keeps its name. The noise decks drive
-    or hold it from outside. Returns (subcircuit text, whether the core is flat).
+    The ramps are labelled in the drawn core, so the extracted netlist keeps their names. The decks drive
+    or hold them from outside. Returns (subcircuit text, whether the core is flat).
     """
     lines = netlist_text.splitlines()
     starts = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "wasrel_core"]]
@@ -81,7 +81,7 @@ def probe_core(netlist_text):
     body = lines[first:last + 1]
     if len(body) > 1 and body[1].startswith("+"):
         raise JitterError("a continued .subckt line for wasrel_core is not handled")
-    body[0] = body[0].replace("wasrel_core", "wasrel_core_probe", 1) + " ramp_a"
+    body[0] = body[0].replace("wasrel_core", "wasrel_core_probe", 1) + "".join(f" {net}" for net in nets)
     text = "\n".join(body) + "\n"
     flat = any(line.split()[:1] and "xcomp_a_d1" in line.split() for line in body)
     return text, flat
