@@ -69,8 +69,8 @@ wide-line space 0.54 um, Metal3 wide-line space 18.08 um, and no other wide-meta
 anything to measure. Both planted faults of signoff/wasrel_core.toml are caught: the discharge
 NMOS removed (core_charge) and the dummy's gate labelled with the switch gate (LVS).
 
-The model, the counter's logic bench, reset test and flow, and the datasheet are not built yet;
-their rows are open. Open items, with their reasons, are listed in signoff/pending, which CI
+The counter's logic bench, reset test and flow pass in `signoff sim` of their benches (see Wake-up
+counter logic and flow). The model and the datasheet are not built yet, and their rows are open. Open items, with their reasons, are listed in signoff/pending, which CI
 prints.
 
 ## Pins
@@ -100,8 +100,9 @@ the oscillator runs only once vref is valid.
 | spice/ | hand-written upper levels: wasrel_core (mirror branches, timing stage, comparators) and wasrel (the macro) |
 | layout/ | wasrel_core.tcl, the Magic script of the drawn core, and the step that adds the resistor layers Magic leaves out |
 | rtl/ | the wake-up counter in SystemVerilog (8 cycles by parameter) |
+| flow/ | the counter's configuration, constraints and tracks for the stock OpenROAD flow |
 | benches/ | ngspice decks (osc, pd, powerup, core, pd_entry), their shared fixture, block benches in benches/blocks, the d_cosim wrapper, and the configurations of the recorded runs (records.toml, records_core.toml) |
-| wasrel/ | Python measurement code: osc and powerup post scripts, the trim search, the jitter estimate, the frequency budget and the layout-rule measurement |
+| wasrel/ | Python measurement code: osc and powerup post scripts, the trim search, the jitter estimate, the frequency budget, the layout-rule measurement, and the counter's cocotb bench, logic driver and flow driver |
 | tests/ | pytest tests of that code, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the two configurations, the locked limits (unchanged copies) and the open items |
 | doc/ | the design review table, the frequency budget and a note for each design failure |
@@ -112,8 +113,9 @@ the oscillator runs only once vref is valid.
 The project needs `signoff`, the machine's sign-off command. It is the project's sign-off, and only
 a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is
 on the open list. It also needs ngspice 45 with d_cosim and Icarus support, xschem, Magic, Icarus
-Verilog and the IHP SG13G2 kit under $PDK_ROOT. Python packages (numpy, scipy, pytest, klayout) come
-from PyPI into build/venv; no Debian package is installed.
+Verilog, the IHP SG13G2 kit under $PDK_ROOT, and for the counter's flow OpenROAD-flow-scripts under
+$FLOW_HOME with Yosys, OpenROAD, OpenSTA and KLayout. Python packages (numpy, scipy, pytest, klayout,
+cocotb) come from PyPI into build/venv; no Debian package is installed.
 
     make typical    # builds everything, then the whole oscillator at tt, printing its figures
     make check      # builds everything, runs the tests and signoff run on every configuration (the CI test command)
@@ -149,6 +151,8 @@ on one core; CI runs every configuration whole in about half an hour on 8 cores.
 | jitter | command wasrel.jitter, .noise on the configured and the schematic netlist | comparator_ps, current_ps, reset_ps, period_jitter_ps, period_jitter_schematic_ps |
 | core (wasrel_core.toml) | deck, the drawn core alone, bias cells from their schematics, phases from kit cells, comparator outputs into a latch cell | charge_ratio for each ramp |
 | rules (wasrel_core.toml) | command wasrel.layout_rules on the core's GDS | see Layout rules |
+| logic | command wasrel.logic, the counter's RTL in Icarus: cocotb bench on a clocks file, and the reset test | failures, unknown_outputs, cases, checks |
+| flow | command wasrel.flow, the counter through the stock OpenROAD flow, then OpenSTA at each Liberty corner | violations, setup_slack_ns, hold_slack_ns and their parts |
 
 Every bench sinks iref through a kit NMOS mirror fed with 10 uA, with 10 MOhm beside it, feeds
 vref and the digital pins through 1 kOhm with 50 ps edges, loads clk with 50 fF and clk_raw with
@@ -199,3 +203,60 @@ KLayout 0.30.8 and the deck's latchup, metal1 and metaln tables:
 - The deck's M1.e and Mn.e run shielded against the wide part of the same layer, and a wide line's
   own edge hides a second wide line. Two 1 um Metal1 lines 0.2 um apart pass M1.e, and two Metal3
   lines 0.2 um apart report only M3.b. We check unshielded.
+
+## Wake-up counter logic and flow
+
+The counter (rtl/wasrel_wakeup.sv) counts 8 rising edges of clk_raw once pd and por are both low,
+then raises en and ready on the next falling edge. pd and por reset it asynchronously. Its logic
+bench and its flow are command benches with no corners, and each prints its figures once.
+
+The logic bench, `python -m wasrel.logic --clocks FILE`, first runs the reset test
+(benches/wasrel_wakeup_reset.sv), in which ten counters start from unknown flops with clk_raw held
+at 0, 1, x or z, or toggling, and are reset by pd or by por alone. Every x or z on en or ready in
+reset, at release and after counting adds to unknown_outputs. It then runs the cocotb bench
+(wasrel/wakeup_bench.py) once for each clock in the file, which is a JSON list of objects with
+corner, code, start_ns (first rising edge after pd falls), period_ns and jitter_ps (rms period
+jitter). Until the model writes that file, the bench reads tests/cases/wakeup_clocks.json.
+
+For each clock the bench plays 200 releases from a fixed seed (wasrel/wakeup_stimulus.py). clk_raw
+is low in power-down and starts start_ns after pd falls, with a fresh period drawn for every cycle.
+pd and por are asserted in either order, alone or both, at random phases, for pulses of 0.3 to
+80 ns. A quarter of the releases are cut short before the expected wake-up. por is never released
+within 200 ps of a clk_raw rising edge, because the count there may gain or lose one cycle. These
+checks add to failures:
+
+- en and ready equal and known at every change and every falling edge of clk_raw
+- en rises only with pd and por low, clk_raw low, and after exactly 8 rising edges
+- en and ready low on every assertion of pd or por, and en falls only then
+- at each falling edge, en high exactly when 8 rising edges have passed since release
+- in each release, en rises exactly at the falling edge that the clock's own edges predict, and
+  not at all in a release cut short
+
+A missing iverilog, a compile error, a simulator stop, a bench that ends on an exception or a
+result that can't be read makes the command exit with an error and print no figure.
+
+The flow bench, `python -m wasrel.flow`, runs OpenROAD-flow-scripts from $FLOW_HOME on
+flow/config.mk with its work folder in the run folder, then the flow's KLayout DRC, then OpenSTA on
+the routed netlist and parasitics with the slow and then the fast Liberty loaded alone, each with a
+derate of 0.95 early and 1.05 late. The clock on clk_raw is 12 ns, against 15.5 ns for code 31 at
+ff_hot. pd and por are false paths, and en and ready must settle before the next rising edge.
+
+| Figure | Source |
+|---|---|
+| route_violations | the detailed router's last count, which must match its DRC report |
+| antenna_violations | the last antenna check after routing |
+| drc_violations | the KLayout DRC of the flow, without the density rules |
+| density_violations | the KLayout DRC's whole-chip density rules, printed and not judged |
+| violations | the sum of route, antenna and DRC violations |
+| setup_slack_ns, hold_slack_ns | the worst of setup_slack_slow_ns, setup_slack_fast_ns and of the hold figures |
+| cpu_s | processor time of the flow, DRC and OpenSTA runs |
+
+The density rules (global and windowed Activ, GatPoly and metal density) fail on a 150 um block
+of a few standard cells, because they are met by the fill of the macro and the chip around it. They are counted
+apart, so that they can be read in every run.
+
+In `signoff sim` the logic bench printed failures 0 over 600 releases and 11,297 checks, and
+unknown_outputs 0, in about 1 s. The flow printed violations 0 (density 13), setup slack 4.99 ns
+(slow corner, the half-cycle path from the count into en) and hold slack 0.107 ns (fast corner),
+in 51 s of processor time. The planted fault (tests/faults/wakeup_count_short.patch, en one cycle
+early) gave failures 1,410 in a patched copy.
