@@ -1,4 +1,4 @@
-# The platform's tracks miss the cell grid; these follow the cells' pin pitch.
+# The platform's tracks miss the cell grid, so these follow the pin pitch of the cells.
 make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 make_tracks Metal2 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 make_tracks Metal3 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
