@@ -17,7 +17,7 @@ CORE_LVS    := $(BUILD)/netlist/wasrel_core.spice
 CORE_GDS    := $(BUILD)/layout/wasrel_core.gds
 MAGICRC     := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists wakeup layout venv typical test check charge-codes record crossings pd-entry budget clean
+.PHONY: all netlists wakeup layout venv typical test check charge-codes record crossings pd-entry budget model-record clean
 .DELETE_ON_ERROR:
 
 all: netlists wakeup layout
@@ -108,6 +108,18 @@ budget: all venv
 	  for corner in build/signoff/wasrel_records.sim.budget/spec/budget/*/; do \
 	    echo "$$(basename $$corner):"; cat $$corner/budget.txt; \
 	  done; } | tee runs/budget.txt
+
+# The model over the whole supply and temperature grid at each corner, written to runs/model.txt, and
+# clk_raw at each corner for the counter's bench, written to runs/model_clocks.json, with the figures
+# that the datasheet's plots take in runs/model_figures.json.
+MODEL_RUNS := build/signoff/wasrel_records.sim.model_grid/spec/model_grid
+
+model-record: all venv
+	@mkdir -p runs
+	signoff sim benches/records.toml model_grid --corner tt,ss_cold,ff_hot
+	$(PYTHON) -m wasrel.model report --records $(MODEL_RUNS)/tt/model.json $(MODEL_RUNS)/ss_cold/model.json \
+	  $(MODEL_RUNS)/ff_hot/model.json --text runs/model.txt --clocks runs/model_clocks.json \
+	  --figures runs/model_figures.json
 
 clean:
 	rm -rf $(BUILD)

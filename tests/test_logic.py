@@ -16,6 +16,20 @@ def test_clocks_file_reads(cases):
     assert clocks[2].period_ns == pytest.approx(15.456)
 
 
+def test_generated_clocks_record_reads(tmp_path):
+    record = tmp_path / "model_clocks.json"
+    record.write_text('{"generated_by": "make model-record", "clocks": '
+                      '[{"corner": "tt", "code": 16, "start_ns": 80.0, "period_ns": 21.0, "jitter_ps": 15.0}]}')
+    assert logic.read_clocks(record)[0].start_ns == pytest.approx(80.0)
+
+
+def test_record_with_other_keys_fails(tmp_path):
+    record = tmp_path / "model_clocks.json"
+    record.write_text('{"clocks": [], "notes": "x"}')
+    with pytest.raises(logic.LogicError, match="non-empty list"):
+        logic.read_clocks(record)
+
+
 @pytest.mark.parametrize("name, message", [
     ("clocks_negative_period.json", r"entry 1 \(ss_cold\): period_ns must be positive"),
     ("clocks_missing_jitter.json", r"entry 0 \(ff_hot\): missing \['jitter_ps'\]"),

@@ -33,6 +33,9 @@ def read_clocks(path):
         raise LogicError(f"cannot read clocks file {path}: {error.strerror}") from None
     except json.JSONDecodeError as error:
         raise LogicError(f"clocks file {path} is not JSON: {error}") from None
+    # a generated record wraps the list with the name of its generator
+    if isinstance(entries, dict) and set(entries) == {"generated_by", "clocks"}:
+        entries = entries["clocks"]
     if not isinstance(entries, list) or not entries:
         raise LogicError(f"clocks file {path} must hold a non-empty list of clocks")
     return [clock_entry(entry, index, path) for index, entry in enumerate(entries)]
