@@ -10,7 +10,7 @@ set mirror_pd_l       0.13
 set charge_w          6.0     ;# MCHA, MCHB
 set charge_nf         6
 set charge_l          0.13
-set discharge_w       2.76    ;# MDSA, MDSB: drains on contacts 0 and 2, tied to the gate strap
+set discharge_w       2.88    ;# MDSA, MDSB: drains on contacts 0 and 2, tied to the gate strap
 set discharge_nf      3
 set discharge_l       0.13
 set dummy_w           3.0     ;# MDMA, MDMB, half the charge switch

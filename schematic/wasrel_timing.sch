@@ -15,7 +15,7 @@ C {ipin.sym} -300 -460 0 0 {name=PR_B lab=r_b}
 C {ipin.sym} -300 -440 0 0 {name=PGAB lab=gab}
 C {ipin.sym} -300 -420 0 0 {name=PGBB lab=gbb}
 C {iopin.sym} -300 -380 0 1 {name=PVSS lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=MDSA l=0.13u w=2.76u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=MDSA l=0.13u w=2.88u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=MSWA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 -220 0 0 {name=MCHA l=0.13u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 -320 0 0 {name=MDMA l=0.13u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -64,7 +64,7 @@ T {discharge diode; parks the switch node close to the level the switch conducts
 T {discharge switch, drop under 40 mV} -20 -95 0 0 0.15 0.15 {}
 T {reset, time constant under 1 ns on the ramp} 220 -95 0 0 0.15 0.15 {}
 T {ramp, (10.42 ns - loop delay) x 38 uA / 0.4 V less the ramp node's parasitics} 330 -75 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -160 0 0 {name=MDSB l=0.13u w=2.76u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -160 0 0 {name=MDSB l=0.13u w=2.88u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -60 0 0 {name=MSWB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 -220 0 0 {name=MCHB l=0.13u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -320 0 0 {name=MDMB l=0.13u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -11,11 +11,11 @@ VOLTAGE = [0.0, 0.1, 0.2, 0.3, 0.4, 0.45]
 
 def constant(current=38e-6, capacitance=0.85e-12, trip=0.4, delays=None, codes=(0, 16, 31)):
     """Parameters of an oscillator with the same current at every code and ramp voltage."""
-    delays = delays or {name: 0.0 for name in ("start_a", "comp_a", "latch_a", "start_b", "comp_b", "latch_b")}
+    names = ("start_a", "input_a", "comp_a", "latch_a", "start_b", "input_b", "comp_b", "latch_b")
+    delays = delays or {name: 0.0 for name in names}
     currents = {str(code): [current] * len(VOLTAGE) for code in codes}
-    return model.Parameters("tt", 1.2, 27.0, VOLTAGE, currents, dict(currents), [0.0, 0.45],
-                            [capacitance, capacitance], [capacitance, capacitance], trip, trip,
-                            {str(code): dict(delays) for code in codes}, settle=50e-9)
+    return model.Parameters("tt", 1.2, 27.0, VOLTAGE, currents, dict(currents), trip, trip,
+                            {str(code): dict(delays) for code in codes}, capacitance, capacitance, settle=50e-9)
 
 
 def test_no_delay_and_no_offset_gives_current_over_twice_c_vref():
@@ -32,12 +32,12 @@ def test_ramp_time_integrates_capacitance_over_current():
 
 
 def test_delays_add_to_each_half_period():
-    terms = {"start_a": 0.1e-9, "comp_a": 1.4e-9, "latch_a": 0.2e-9,
-             "start_b": 0.0, "comp_b": 1.0e-9, "latch_b": 0.2e-9}
+    terms = {"start_a": 0.1e-9, "input_a": 0.05e-9, "comp_a": 1.4e-9, "latch_a": 0.2e-9,
+             "start_b": 0.0, "input_b": 0.0, "comp_b": 1.0e-9, "latch_b": 0.2e-9}
     parameters = constant(delays=terms)
     ramp = 0.85e-12 * 0.4 / 38e-6
     half_a, half_b = parameters.halves(16)
-    assert half_a == pytest.approx(ramp + 1.7e-9)
+    assert half_a == pytest.approx(ramp + 1.75e-9)
     assert half_b == pytest.approx(ramp + 1.2e-9)
     assert parameters.duty_error_pct(16) == pytest.approx(100 * abs(half_a / (half_a + half_b) - 0.5))
 
@@ -102,9 +102,51 @@ def test_missing_sweep_fails(tmp_path):
         model.waves(tmp_path / "current_16.txt", ["v-sweep", "i(vsense_a)"])
 
 
-def test_missing_echoed_capacitance_fails():
-    with pytest.raises(model.ModelError, match="cap_a_3"):
-        model.echoed("cap_a_0 = 8.5e-13\ncap_a_3 = nan\n", "cap_a_3")
+def test_straight_part_gives_the_capacitance_at_the_sweep_current():
+    voltage = np.linspace(0.0, 0.48, 49)
+    current = 38e-6 * (1 + 0.1 * voltage)
+    duration = 0.85e-12 * math.log(1.02 / 1.01) / (38e-6 * 0.1)
+    assert model.straight_capacitance(voltage, current, duration) == pytest.approx(0.85e-12, rel=1e-5)
+
+
+def test_loop_delays_of_a_synthetic_oscillation():
+    """Ramps of 10 ns from 0 to 0.4 V, comparators 1 ns late, latch 0.2 ns, switches closing 0.1 ns
+    before each ramp starts."""
+    time = np.arange(0, 100e-9, 1e-12)
+    half, ramp, comp, latch, lag = 11.3e-9, 10e-9, 1e-9, 0.2e-9, 0.1e-9
+    phase = np.mod(time, 2 * half)
+    in_b = phase < half
+    local = np.where(in_b, phase, phase - half)
+    rising = np.clip((local - lag) / ramp * 0.4, 0, None)
+    ramp_b = np.where(in_b, rising, 0.0)
+    ramp_a = np.where(~in_b, rising, 0.0)
+    fired = (local > lag + ramp + comp) & (local < lag + ramp + comp + 0.1e-9)
+    s = np.where(in_b & fired, 1.2, 0.0)
+    r = np.where(~in_b & fired, 1.2, 0.0)
+    g_a = np.where(in_b, 1.2, 0.0)    # switch a closes as half b ends
+    g_b = np.where(in_b, 0.0, 1.2)
+    terms = model.loop_delays(time, ramp_a, ramp_b, s, r, g_a, g_b, 0.4, 0.4, 1.2)
+    assert terms["comp_a"] == pytest.approx(comp, abs=2e-12)
+    assert terms["start_b"] == pytest.approx(lag, abs=2e-12)
+    assert terms["straight_a"] == pytest.approx(ramp / 4, abs=2e-12)
+    assert terms["top_b"] == pytest.approx(ramp / 2, abs=2e-12)
+
+
+def test_ramp_between_a_level_and_the_trip_point():
+    parameters = constant()
+    assert parameters.ramp_between("a", 16, 0.2) == pytest.approx(0.85e-12 * 0.2 / 38e-6)
+
+
+def test_too_short_loop_delay_run_fails():
+    time = np.linspace(0, 10e-9, 100)
+    flat = np.zeros(100)
+    with pytest.raises(model.ModelError, match="too few"):
+        model.loop_delays(time, flat, flat, flat, flat, flat, flat, 0.4, 0.4, 1.2)
+
+
+def test_missing_echoed_figure_fails():
+    with pytest.raises(model.ModelError, match="gain"):
+        model.echoed("gain = nan\n", "gain")
 
 
 def test_comparator_that_never_trips_fails():

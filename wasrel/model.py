@@ -3,14 +3,20 @@
 Each half period is one ramp charged from 0 V to its comparator's trip point, then the loop delay:
 
     T_half,x = C_x (V_ref + V_os,x) / I_x(code, T, V) + t_d,x(T, V),   x = a, b
-    t_d,x    = t_start,x + t_comp,x + t_latch,x
+    t_d,x    = t_start,x + t_in,x + t_comp,x + t_latch,x
     f        = 1 / (T_half,a + T_half,b)
 
-C and I move a little along the ramp, so the ramp term is taken as the integral of C(v) / I(v) from 0 to
-the trip point V_ref + V_os, which is C (V_ref + V_os) / I for the ramp's mean capacitance and its
-effective current. t_start is the lag from the switch gate's edge to the ramp's start, extrapolated back
-along its straight part, t_comp runs from the trip point to the comparator's output edge, and t_latch from
-there to the other switch's gate edge.
+I moves a little along the ramp, so the ramp term is taken as the integral of C / I(v) from 0 to the trip
+point V_ref + V_os, which is C (V_ref + V_os) / I for the ramp's effective current. I(v) is the DC current
+into the ramp held at v, and V_os the comparator's DC trip point less V_ref. C is the charge per volt that
+the ramp takes on its straight part (0.1 to 0.2 V) in the loop-delay runs, at the current that I(v) gives
+there, because a small-signal capacitance at 1 MHz includes Miller charge of the comparator's input pair that
+a ramp of a few nanoseconds does not see (780 fF at 0.2 V against 772 fF at 30 MHz, ff_hot). t_start is the
+lag from the switch gate's edge to the ramp's start, extrapolated back along its straight part. t_in is the
+time that the ramp loses between 0.2 V and the trip point, where the comparator's input pair starts to
+conduct and takes charge of its own, over what C and I give there (60 ps at code 0 and 20 ps at code 31,
+ff_hot). t_comp runs from the trip point to the comparator's output edge, and t_latch from there to the
+other switch's gate edge.
 """
 
 import argparse
@@ -36,9 +42,7 @@ SETTLE_FRACTION = 0.9            # the bias counts as on once the mirror current
 SWEEP_STEP = 0.01                # V, ramp voltages of the current sweep
 SWEEP_TOP = 0.48
 TRIP_FROM, TRIP_TO, TRIP_STEP = 0.36, 0.44, 0.0002
-CAP_LEVELS = (0.02, 0.1, 0.2)
-CAP_FREQUENCY = 1e6
-EDGE_LOW, EDGE_HIGH = 0.1, 0.3   # straight part of the ramp, for its start
+EDGE_LOW, EDGE_HIGH = 0.1, 0.2   # straight part of the ramp, for its start and its capacitance
 CELLS = ["wasrel_bias", "wasrel_pinamp", "wasrel_core", "wasrel_latch", "wasrel_outbuf"]
 GRID_SUPPLIES = (1.08, 1.2, 1.32)
 GRID_TEMPERATURES = (-40.0, 27.0, 105.0)
@@ -70,9 +74,9 @@ def ramp_time(voltage, capacitance, current, swing):
     return float(np.trapezoid(np.interp(grid, voltage, capacitance / current), grid))
 
 
-def loop_delay(start, comparator, latch):
+def loop_delay(start, comparator_input, comparator, latch):
     """t_d of one half period (s)."""
-    return start + comparator + latch
+    return start + comparator_input + comparator + latch
 
 
 def half_period(ramp, delay):
@@ -140,12 +144,11 @@ class Parameters:
     voltage: list                  # ramp voltages of the current sweep
     current_a: dict                # code: mirror current into ramp a at each voltage
     current_b: dict
-    cap_voltage: list
-    capacitance_a: list            # ramp node capacitance, switch closed, at each cap_voltage
-    capacitance_b: list
     trip_a: float                  # V_ref + V_os of each comparator
     trip_b: float
-    delays: dict                   # code: {start_a, comp_a, latch_a, start_b, comp_b, latch_b}
+    delays: dict                   # code: {start_a, comp_a, latch_a, start_b, comp_b, latch_b, straight_a, ...}
+    capacitance_a: float = math.nan
+    capacitance_b: float = math.nan
     settle: float = math.nan       # bias on, from power-down release
     noise: dict = field(default_factory=dict)
 
@@ -157,8 +160,15 @@ class Parameters:
         if key not in current:
             raise ModelError(f"no mirror current for code {code} at {self.corner}")
         voltage = np.asarray(self.voltage, float)
-        cap = np.interp(voltage, self.cap_voltage, capacitance)
-        return ramp_time(voltage, cap, np.asarray(current[key], float), trip)
+        return ramp_time(voltage, np.full(voltage.size, capacitance), np.asarray(current[key], float), trip)
+
+    def ramp_between(self, side, code, low):
+        """Ramp time from low to the trip point (s), from C and I alone."""
+        current = np.asarray((self.current_a if side == "a" else self.current_b)[str(code)], float)
+        capacitance = self.capacitance_a if side == "a" else self.capacitance_b
+        trip = self.trip_a if side == "a" else self.trip_b
+        grid = np.linspace(low, trip, 81)
+        return float(capacitance * np.trapezoid(np.interp(grid, np.asarray(self.voltage, float), 1.0 / current), grid))
 
     def delay(self, side, code):
         """t_d of the half period in which ramp side charges, interpolated over the measured codes."""
@@ -170,8 +180,8 @@ class Parameters:
         def term(name):
             return float(np.interp(code, measured, [self.delays[str(c)][name] for c in measured]))
 
-        # ramp x's half: its own start, its comparator, then the latch to the other switch
-        return loop_delay(term(f"start_{side}"), term(f"comp_{side}"), term(f"latch_{side}"))
+        # ramp x's half: its own start, its comparator's input charge and delay, then the latch
+        return loop_delay(term(f"start_{side}"), term(f"input_{side}"), term(f"comp_{side}"), term(f"latch_{side}"))
 
     def halves(self, code):
         return (half_period(self.ramp("a", code), self.delay("a", code)),
@@ -262,21 +272,16 @@ WRITE = "set wr_singlescale\nset wr_vecnames\n"
 
 
 def statics_deck(head, vdd, temp, codes):
-    """Mirror currents against ramp voltage at each code, trip points, and the ramp capacitance."""
-    lines = [f"* model: mirror current, trip points and ramp capacitance, {vdd:g} V, {temp:g} C",
+    """Mirror currents against ramp voltage at each code, and the comparators' trip points."""
+    lines = [f"* model: mirror current and trip points, {vdd:g} V, {temp:g} C",
              head, bias_fixture(vdd, temp), "vpd pd 0 0", trim_sources(codes[0], vdd),
-             HELD_RAMPS.replace("{vdd}", f"{vdd:g}"), "vhold hold 0 dc 0.2 ac 1", HELD_CORE,
+             HELD_RAMPS.replace("{vdd}", f"{vdd:g}"), "vhold hold 0 0.2", HELD_CORE,
              ".control", "set num_threads=1", WRITE.strip()]
     for code in codes:
         lines += [f"alter vt{bit} dc {vdd * ((code >> bit) & 1):g}" for bit in range(5)]
         lines += [f"dc vhold 0 {SWEEP_TOP} {SWEEP_STEP}", f"wrdata current_{code}.txt i(vsense_a) i(vsense_b)"]
     lines += [f"alter vt{bit} dc {vdd * ((16 >> bit) & 1):g}" for bit in range(5)]
     lines += [f"dc vhold {TRIP_FROM} {TRIP_TO} {TRIP_STEP}", "wrdata trip.txt v(r) v(s)"]
-    for index, level in enumerate(CAP_LEVELS):
-        lines += [f"alter vhold dc {level:g}", f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
-                  f"let cap_a = -imag(i(vsense_a)) / (2 * pi * {CAP_FREQUENCY:g})",
-                  f"let cap_b = -imag(i(vsense_b)) / (2 * pi * {CAP_FREQUENCY:g})",
-                  f'echo "cap_a_{index} = $&cap_a"', f'echo "cap_b_{index} = $&cap_b"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -349,23 +354,36 @@ def trip_point(sweep, output, vdd):
     return float(times[0])
 
 
-def straight_start(time, ramp, after):
-    """Time at which the ramp's straight part, through EDGE_LOW and EDGE_HIGH, extrapolates to 0 V."""
+def straight_part(time, ramp, after):
+    """The ramp's straight part after a time: where the line through EDGE_LOW and EDGE_HIGH meets 0 V, and
+    the time from EDGE_LOW to EDGE_HIGH."""
     low = crossings(time, ramp, EDGE_LOW, True)
     high = crossings(time, ramp, EDGE_HIGH, True)
     low, high = low[low > after], high[high > after]
     if low.size == 0 or high.size == 0 or high[0] <= low[0]:
         return None
-    return low[0] - EDGE_LOW * (high[0] - low[0]) / (EDGE_HIGH - EDGE_LOW)
+    duration = high[0] - low[0]
+    return low[0] - EDGE_LOW * duration / (EDGE_HIGH - EDGE_LOW), duration
+
+
+def straight_capacitance(voltage, current, duration):
+    """Charge per volt (F) of a ramp that took duration to rise from EDGE_LOW to EDGE_HIGH at current(v)."""
+    voltage = np.asarray(voltage, float)
+    grid = np.linspace(EDGE_LOW, EDGE_HIGH, 41)
+    inverse = np.interp(grid, voltage, 1.0 / np.asarray(current, float))
+    if not (duration > 0 and np.all(inverse > 0)):
+        raise ModelError("the straight part needs a positive duration and current")
+    return duration / float(np.trapezoid(inverse, grid))
 
 
 def loop_delays(time, ramp_a, ramp_b, s, r, g_a, g_b, trip_a, trip_b, vdd):
     """Mean delay terms over the half periods after the first, from one oscillating run."""
     half = vdd / 2
-    terms = {name: [] for name in ("start_a", "comp_a", "latch_a", "start_b", "comp_b", "latch_b")}
+    terms = {name: [] for name in ("start_a", "comp_a", "latch_a", "start_b", "comp_b", "latch_b",
+                                   "straight_a", "straight_b", "top_a", "top_b")}
     # ramp b fires s, which closes switch a; ramp a fires r, which closes switch b
-    for side, ramp, trip, fired, other_gate, other_ramp, other in (
-            ("b", ramp_b, trip_b, s, g_a, ramp_a, "a"), ("a", ramp_a, trip_a, r, g_b, ramp_b, "b")):
+    for side, ramp, trip, fired, other_gate, other_ramp, other, other_trip in (
+            ("b", ramp_b, trip_b, s, g_a, ramp_a, "a", trip_a), ("a", ramp_a, trip_a, r, g_b, ramp_b, "b", trip_b)):
         fires = crossings(time, fired, half, True)
         trips = crossings(time, ramp, trip, True)
         closes = crossings(time, other_gate, half, False)
@@ -376,12 +394,19 @@ def loop_delays(time, ramp_a, ramp_b, s, r, g_a, g_b, trip_a, trip_b, vdd):
             after = closes[closes > fire]
             if before.size == 0 or after.size == 0:
                 continue
-            start = straight_start(time, other_ramp, after[0])
-            if start is None:
+            straight = straight_part(time, other_ramp, after[0])
+            if straight is None:
                 continue
+            start, duration = straight
             terms[f"comp_{side}"].append(fire - before[-1])
             terms[f"latch_{side}"].append(after[0] - fire)
             terms[f"start_{other}"].append(start - after[0])
+            terms[f"straight_{other}"].append(duration)
+            high = crossings(time, other_ramp, EDGE_HIGH, True)
+            top = crossings(time, other_ramp, other_trip, True)
+            high, top = high[high > after[0]], top[top > after[0]]
+            if high.size and top.size and top[0] > high[0]:
+                terms[f"top_{other}"].append(top[0] - high[0])
     counts = {name: len(values) for name, values in terms.items()}
     if min(counts.values()) < 1:
         raise ModelError(f"too few whole half periods in the loop-delay run: {counts}")
@@ -405,7 +430,7 @@ class Blocks:
 
     def fit(self, vdd, temp, codes=MEASURED_CODES, settle=True):
         folder = self.work / f"{vdd:g}V_{temp:g}C"
-        output = run_deck(folder, "statics", statics_deck(self.head, vdd, temp, list(codes)), self.spiceinit)
+        run_deck(folder, "statics", statics_deck(self.head, vdd, temp, list(codes)), self.spiceinit)
         voltage = None
         current_a, current_b = {}, {}
         for code in codes:
@@ -415,20 +440,26 @@ class Blocks:
                 raise ModelError(f"{folder}: current sweep of code {code} does not start at 0 V")
             current_a[str(code)], current_b[str(code)] = into_a.tolist(), into_b.tolist()
         sweep, out_r, out_s = waves(folder / "trip.txt", ["v-sweep", "v(r)", "v(s)"])
-        capacitance_a = [echoed(output, f"cap_a_{i}") for i in range(len(CAP_LEVELS))]
-        capacitance_b = [echoed(output, f"cap_b_{i}") for i in range(len(CAP_LEVELS))]
         parameters = Parameters(self.corner, vdd, temp, voltage.tolist(), current_a, current_b,
-                                list(CAP_LEVELS), capacitance_a, capacitance_b,
                                 trip_point(sweep, out_r, vdd), trip_point(sweep, out_s, vdd), {})
 
         for code in MEASURED_CODES:
-            estimate = parameters.ramp("a", code) + parameters.ramp("b", code) + 4e-9
+            # a first estimate of the period, 0.85 pF a ramp, sets the run's length
+            estimate = 0.85e-12 * parameters.trip_a * (1 / current_a[str(code)][0] + 1 / current_b[str(code)][0]) + 4e-9
             name = f"edges_{code}"
             sub = folder / name
             run_deck(sub, "edges", edges_deck(self.head, vdd, temp, code, 2e-9 + 2.6 * estimate), self.spiceinit)
             names = ["time", "v(xcore.ramp_a)", "v(xcore.ramp_b)", "v(s)", "v(r)", "v(g_a)", "v(g_b)"]
-            parameters.delays[str(code)] = loop_delays(*waves(sub / "edges.txt", names),
-                                                       parameters.trip_a, parameters.trip_b, vdd)
+            terms = loop_delays(*waves(sub / "edges.txt", names), parameters.trip_a, parameters.trip_b, vdd)
+            for side, current in (("a", current_a), ("b", current_b)):
+                terms[f"capacitance_{side}"] = straight_capacitance(voltage, current[str(code)],
+                                                                    terms[f"straight_{side}"])
+            parameters.delays[str(code)] = terms
+        parameters.capacitance_a = float(np.mean([d["capacitance_a"] for d in parameters.delays.values()]))
+        parameters.capacitance_b = float(np.mean([d["capacitance_b"] for d in parameters.delays.values()]))
+        for code, terms in parameters.delays.items():
+            for side in "ab":
+                terms[f"input_{side}"] = terms[f"top_{side}"] - parameters.ramp_between(side, code, EDGE_HIGH)
         if settle:
             run_deck(folder, "settle", settle_deck(self.head, vdd, temp), self.spiceinit)
             time, current = waves(folder / "settle.txt", ["time", "i(vsense_a)"])
