@@ -21,8 +21,8 @@ Fix
 - The metal2 tracks of each bank are reordered (vdd, mid_a, ia, mid_b, ib, gate_a, gate_b), so ia and
   ib no longer face each other. The coupling between them fell below 1 fF; ia keeps about 120 fF to
   vss and to its own branch's mid nodes.
-- The discharge NMOS is widened to 2.76 um in three fingers, which lowers the park level. The recorded
-  sign-off run gives the figures per corner.
+- The discharge NMOS is widened in three fingers, which lowers the park level (2.76 um first, then
+  2.88 um, below).
 
 The ratio still rests on the dummy cancelling the gate kick, and it depends on the relation between
 the switch gate's edge and the inverted gate's. The core bench, which drives the phases from kit
@@ -31,8 +31,48 @@ higher than the whole oscillator, where the latch drives them (scratch runs at 2
 tt, ss_cold and ff_hot). The width was set between the two, so both benches keep a margin to 0.7
 and 1.3. A faster gate driver with a slower inverse moved the core bench by 0.25 in the same runs.
 
-At the crossings (make crossings, runs/crossings.txt) the whole oscillator stays within 0.787 to
-1.086, but the core bench gives 1.327 at ff, 1.08 V, 105 C, above the 1.3 limit. The two benches
-differ only in what drives the phases, so that case stays open in signoff/pending until the charge
-no longer depends on the edges: a wider discharge NMOS would bring the core bench back but take the
-whole oscillator at ss_cold to about 0.75.
+With that width, the crossings (make crossings) kept the whole oscillator within 0.787 to 1.086, but
+the core bench gave 1.327 at ff, 1.08 V, 105 C, above the 1.3 limit. The two benches differ only in
+what drives the phases, so the width has to sit between them.
+
+Attempts at the crossing
+------------------------
+
+Each attempt changed the schematic and the layout script alike, and ran the core bench at the
+crossing (``signoff sim benches/records_core.toml core --corner ff_low``) and the osc bench at
+ss_cold (``signoff sim signoff/wasrel.toml osc --corner ss_cold`` or ``benches/records.toml`` at
+ss_cold and ss_passives_bcs, where the whole oscillator's ratio is lowest) on a copy of the
+project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Core bench, ff_low (at most 1.3)
+     - Whole oscillator, ss_cold (at least 0.7)
+   * - none (discharge 2.76 um, dummy 3 um)
+     - 1.327
+     - 0.792
+   * - dummy 2.8 um
+     - 1.315
+     - not run
+   * - dummy 2.7 um
+     - 1.309
+     - not run
+   * - discharge 3.0 um
+     - 1.248
+     - 0.719
+   * - discharge 3.3 um
+     - 1.160
+     - 0.655
+   * - discharge 2.88 um
+     - 1.286
+     - 0.751 (0.751 at ss_passives_bcs too)
+
+The dummy barely moves the core bench, because its gate follows the switch gate through an inverter
+in both benches, and its kick lands after the switch has closed. The discharge NMOS moves both
+benches by about 0.3 per um, in the same direction. We took 2.88 um, which leaves both a margin of
+0.014 and 0.05. The ratio still depends on the phase edges, so the margins are thin, and a mismatch
+sample at ss_cold can fall below 0.7 (the charge row is not judged over mismatch; 0.785 was the lowest
+of the 16 samples at tt with 2.76 um). The crossings with 2.88 um are recorded by make crossings in
+runs/crossings.txt.

@@ -151,7 +151,9 @@ on one core; CI runs every configuration whole in about half an hour on 8 cores.
 | jitter | command wasrel.jitter, .noise on the configured and the schematic netlist | comparator_ps, current_ps, reset_ps, period_jitter_ps, period_jitter_schematic_ps |
 | core (wasrel_core.toml) | deck, the drawn core alone, bias cells from their schematics, phases from kit cells, comparator outputs into a latch cell | charge_ratio for each ramp |
 | rules (wasrel_core.toml) | command wasrel.layout_rules on the core's GDS | see Layout rules |
-| logic | command wasrel.logic, the counter's RTL in Icarus: cocotb bench on a clocks file, and the reset test | failures, unknown_outputs, cases, checks |
+| model | command wasrel.model bench: block runs at the corner fit the model, then the whole oscillator at codes 0, 16 and 31, 250 ns each | freq_error_pct, model_mhz_codeN, transistor_mhz_codeN, duty_error_pct, wake_ns |
+| steps | command wasrel.model steps: the model's block runs with the mirror current at all 32 codes | largest_step_pct, smallest_step_pct |
+| logic | command wasrel.logic, the counter's RTL in Icarus: cocotb bench on the model's clocks (runs/model_clocks.json), and the reset test | failures, unknown_outputs, cases, checks |
 | flow | command wasrel.flow, the counter through the stock OpenROAD flow, then OpenSTA at each Liberty corner | violations, setup_slack_ns, hold_slack_ns and their parts |
 
 Every bench sinks iref through a kit NMOS mirror fed with 10 uA, with 10 MOhm beside it, feeds
@@ -167,6 +169,42 @@ ngspice has no periodic noise analysis, so each half period adds the comparator'
 slope, the noise of the current that charges the ramp (with the pin loop and 0.2 pF on the pin)
 integrated over a half period, and the reset switch's kT/C. On the core the decks reach ramp_a,
 which is labelled in the drawn core, through a copy of the core with ramp_a as a port.
+
+## Model
+
+The model (wasrel/model.py) gives each half period as one ramp and the loop delay,
+
+    T_half,x = C_x (V_ref + V_os,x) / I_x(code, T, V) + t_d,x(T, V)
+    t_d,x    = t_start,x + t_in,x + t_comp,x + t_latch,x
+    f        = 1 / (T_half,a + T_half,b)
+
+with its parameters from block runs that it makes itself at the corner, through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST (the extracted core with the other cells as schematics):
+
+| Block run | What it gives |
+|---|---|
+| DC sweep of both ramps held at 0 to 0.48 V with both switches closed, at each code | I(v) of each mirror branch |
+| DC sweep of both comparators from 0.36 to 0.44 V in 0.2 mV steps | each trip point, V_ref + V_os |
+| core, latch and output buffer oscillating from the bias's operating point, at codes 0, 16 and 31 | t_start (switch gate edge to the start of the ramp's straight part, extrapolated), C (charge per volt from 0.1 to 0.2 V at the swept current), t_in (time lost between 0.2 V and the trip point to the comparator's input charge), t_comp (trip point to comparator output), t_latch (comparator output to the other switch's gate) |
+| bias released from power-down with ramp a held | the time to 90% of the mirror current, for the wake-up |
+| .noise of the comparator, the ramp current and the reset switch, as the jitter bench takes them (records only) | period and accumulated jitter |
+
+The delay terms are interpolated between codes 0, 16 and 31. The wake-up is the bias's time, ramp b's
+half period, then 9 periods to the end of clk's first whole cycle. Jitter grows with the square
+root of the cycles for the comparator and reset noise, and as the mirror current's noise integrated
+over the whole interval, so its flicker part grows faster. The model bench holds the model against
+the whole oscillator at the corner's own supply and temperature (row model_agreement, at most 1%).
+The steps bench gives the model's frequency step from each code to the next; project rows hold the
+largest at most 2.0% and the smallest at least 0.5%, against the specification's steps of about
+1.3%, and the planted fault tests/faults/trim_legs_swapped.patch (legs 1 and 2 of the drawn mirror
+array with each other's widths) makes the smallest step negative.
+
+`make model-record` runs the model's block runs over the whole grid (1.08, 1.2 and 1.32 V, -40,
+27 and 105 C) at each corner, with the noise at the corner's own point, and writes runs/model.txt
+(frequency against all 32 codes at every grid point, the trim's reach and steps, duty, wake-up and
+accumulated jitter over 1 to 1000 cycles), runs/model_figures.json for the plots and
+runs/model_clocks.json, clk_raw at codes 0, 16 and 31 at each corner for the counter's bench.
+Every figure in those files is a model figure.
 
 ## Layout rules
 
