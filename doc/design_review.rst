@@ -6,7 +6,9 @@ specification added two cases later. The first cut on transistors was then read 
 reads it (F1 to F5). The change that closed the frequency error (the iref pin held at vref by a new
 loop, a cascoded mirror reference, a wider charge switch with a dummy, faster phase gates) was
 reviewed by hand calculation before it was built, by a reviewer who had no part in it, with the
-specification and the architecture; its findings are S1 and M1 to M7. The table keeps each finding
+specification and the architecture; its findings are S1 and M1 to M7. The model, the counter's
+benches and flow and the datasheet add no loop, branch or block, and were not reviewed by hand; the
+discharge NMOS went from 2.76 to 2.88 um under M5. The table keeps each finding
 that held, its failing case, its severity, what was done about it and what covers it now. Figures
 are from the drawn and extracted core with the other cells as schematics, in the run of
 signoff run signoff/wasrel.toml recorded by make record in runs/signoff_run.txt and
@@ -28,9 +30,9 @@ runs/signoff_figures.txt, unless a row names another run.
      - A diode-connected discharge NMOS on a switch NMOS parks the node near V_on. Parked at V_on
        the ratio was still 0.56 (doc/failures/charge-ratio-park.rst), so the diode parks the node
        about 80 mV above its mid-ramp level, which cancels the gate kick.
-     - osc.charge_ratio, both ramps, every corner (row charge): 0.792 to 1.040, and 0.785 to
-       1.067 over the 16 mismatch samples at tt. The drawn core alone (row core_charge of
-       signoff/wasrel_core.toml, runs/signoff_core_run.txt): 1.085 to 1.218. The planted fault
+     - osc.charge_ratio, both ramps, every corner (row charge): 0.753 to 0.999, and 0.782 to
+       1.003 over the 16 mismatch samples at tt. The drawn core alone (row core_charge of
+       signoff/wasrel_core.toml, runs/signoff_core_run.txt): 1.045 to 1.177. The planted fault
        that removes both discharge NMOS devices from the schematic and the layout is caught by
        core_charge. The codes 0 and 31 run (make charge-codes) was recorded for the first cut only and
        has not been repeated on the drawn core.
@@ -46,14 +48,14 @@ runs/signoff_figures.txt, unless a row names another run.
      - A 32-cycle count with a first edge after 110 ns ends the first clk cycle near 780 ns.
      - serious
      - The counter counts 8 cycles (parameter CYCLES) and wake_ns is taken on clk.
-     - osc.wake_ns at every corner (row wake): 225.2 to 302.5 ns.
+     - osc.wake_ns at every corner (row wake): 225.5 to 302.8 ns.
    * - R4
      - At ss_cold a series PMOS and a stacked cascode diode leave the reference diode about 5 uA
        and put the cascode gate near -0.05 V; about 23 MHz at code 16.
      - serious
      - Series NMOS in the reference path, the cascode bias from its own replica diode and
        resistor, and a headroom check at ss_cold that includes V_on.
-     - osc.freq_mhz at ss_cold (row function_corners): 42.77 MHz against at least 40; osc.iref_ua at every corner.
+     - osc.freq_mhz at ss_cold (row function_corners): 42.72 MHz against at least 40; osc.iref_ua at every corner.
    * - R5
      - A slow first comparator stage makes the loop delay 0.8 to 1 ns, so mid code lands near
        45.9 MHz and the delay's drift takes 2% of the frequency budget.
@@ -61,8 +63,8 @@ runs/signoff_figures.txt, unless a row names another run.
      - The loop delay came out at 1.26 ns at tt (doc/failures/loop-delay.rst), and the ramp
        capacitors are sized from it, so code 16 sits at 48 MHz at tt. The delay's supply
        dependence is not closed yet (doc/failures/supply-sensitivity.rst).
-     - osc.freq_mhz at tt (row function_tt): 47.86 MHz. trim.freq_error_pct (row freq_error):
-       1.33 to 1.85%.
+     - osc.freq_mhz at tt (row function_tt): 47.80 MHz. trim.freq_error_pct (row freq_error):
+       1.45 to 1.73%.
    * - R6
      - Comparator noise of about 0.8 mV makes 28 ps of period jitter at 25 uA.
      - minor
@@ -74,8 +76,9 @@ runs/signoff_figures.txt, unless a row names another run.
        and 1.08 V.
      - minor
      - Budget corrected.
-     - trim.freq_error_pct: 1.33 to 1.85%; the trimmed codes are 16, 25 and 8 at tt, ss_cold and
-       ff_hot.
+     - trim.freq_error_pct: 1.45 to 1.73%; the trimmed codes are 16, 25 and 8 at tt, ss_cold and
+       ff_hot. The model's steps (project rows trim_step_largest and trim_step_smallest): 0.95 to
+       1.50% at every corner.
    * - R8
      - pd rising 1 ns after a clk_raw edge leaves a 1.1 ns pulse on clk.
      - minor
@@ -87,7 +90,7 @@ runs/signoff_figures.txt, unless a row names another run.
      - Counted from the start of a 1 us supply ramp, start_ns cannot meet 500 ns.
      - minor
      - Counted from vdd reaching 1.08 V, on clk_raw.
-     - powerup.start_ns at every corner (row startup): 29.5 to 35.9 ns.
+     - powerup.start_ns at every corner (row startup): 29.8 to 36.1 ns.
    * - Second review, case 1
      - Power-down clamps that leave a comparator's first stage at its fired level let the second
        stage's load pull S or R high on release before the first stage recovers; with mismatch
@@ -101,7 +104,7 @@ runs/signoff_figures.txt, unless a row names another run.
        ramp at 0 V while vbp settles over 100 ns; project row comp_wake_peak (at most 100 mV):
        0.095 to 0.124 mV, on the comparator's schematic.
        osc.min_pulse_pct is also held over the 16-sample mismatch run (project row
-       wake_min_pulse_mismatch): at least 44.37%.
+       wake_min_pulse_mismatch): at least 44.14%.
    * - Second review, case 2
      - With pd low through a supply ramp the counter's flops have no reset, so en and ready can
        come up high and pass unsettled cycles at once.
@@ -119,9 +122,9 @@ runs/signoff_figures.txt, unless a row names another run.
        does not follow vdd and leaves the sink about 0.39 V. The loop delay's supply coefficient
        was cut (faster phase gates, a low-tripping first inverter in the comparator), and the
        frequency budget is measured per source (doc/frequency-budget.rst).
-     - trim.freq_error_pct (row freq_error): 1.40% at tt, 1.85% at ss_cold, 1.33% at ff_hot.
+     - trim.freq_error_pct (row freq_error): 1.52% at tt, 1.73% at ss_cold, 1.45% at ff_hot.
        pinloop.pin_mv (row pin_voltage): 387.6 to 393.9 mV. The stretch row (1.5%) is missed at
-       ss_cold.
+       tt and ss_cold.
    * - F2
      - The switch node reached 0.86 V at ss_cold, 1.08 V, leaving the mirror's base and cascode
        0.22 V; vbpc was only 0.13 V below vbp.
@@ -129,24 +132,29 @@ runs/signoff_figures.txt, unless a row names another run.
      - A 6 um charge switch with a dummy lowers the switch node, the reference branch is cascoded
        like the outputs, and vbpc comes from a PMOS diode that tracks the bases' saturation
        voltage (M2).
-     - mirror.top_ratio at 1.08 V at every corner (project row mirror_top, at least 0.99): 0.9993
-       to 0.9996 at a highest switch-node voltage of 0.56 to 0.71 V on the extracted core, and
+     - mirror.top_ratio at 1.08 V at every corner (project row mirror_top, at least 0.99): 0.9995
+       to 0.9997 at a highest switch-node voltage of 0.56 to 0.70 V on the extracted core, and
        at least 0.9994 at the crossings (runs/crossings.txt).
    * - F3
      - The frequency trim reaches less far up than the current trim; at ss_cold code 31 gave only
        47.47 MHz at 1.08 V and -40 C.
      - minor
      - The shorter loop delay widens the reach. The trim search over four mismatch seeds at
-       ss_cold is recorded by make crossings in runs/crossings.txt.
-     - trim.trim_code at ss_cold (row freq_error): 25 of 31.
+       ss_cold is recorded by make crossings in runs/crossings.txt, and the reach at every corner
+       by the model (make model-record, runs/model.txt, and the datasheet's trim table).
+     - trim.trim_code at ss_cold (row freq_error): 25 of 31; codes 23 to 25 and 1.73 to 2.54%
+       over the four seeds. In the model at ss_cold, 1.2 V and 27 C, code 31 gives 51.01 MHz
+       (+6.3%).
    * - F4
      - The leaf schematics were columns of devices joined by labels.
      - minor
      - wasrel_mirror, wasrel_timing, wasrel_comp, wasrel_bias and wasrel_pinamp are drawn as their
-       topology, with wires inside the cell and labels only on port nets. wasrel_latch and
-       wasrel_outbuf are not redrawn yet.
-     - The sheets of wasrel_mirror, wasrel_comp and wasrel_pinamp were rendered by xschem to PNG
-       and read; those of wasrel_timing and wasrel_bias were rendered but not read.
+       topology, with wires inside the cell and labels only on port nets, and so are wasrel_latch
+       and wasrel_outbuf, whose netlists netgen matched uniquely against the ones before the
+       redraw. The latch sheet still has 60 wire crossings without junctions.
+     - The sheets of wasrel_mirror, wasrel_comp, wasrel_pinamp, wasrel_latch and wasrel_outbuf
+       were rendered by xschem to PNG and read; those of wasrel_timing and wasrel_bias were
+       rendered but not read. The latch bench holds the redrawn latch at every corner.
    * - F5
      - The mirror dominated the jitter estimate (16.2 of 25.1 ps).
      - minor
@@ -159,7 +167,7 @@ runs/signoff_figures.txt, unless a row names another run.
      - serious
      - The early-start term is qualified by the other comparator being low: g_b = NOT[(qb OR
        (r AND sn)) AND rbb AND pdb], g_a likewise. The datasheet must ask for vref to be valid
-       before pd is released. The powerup run with vref late was not built, because a 3 us
+       before pd is released (doc/datasheet.md). The powerup run with vref late was not built, because a 3 us
        whole-oscillator run on the extracted core takes about 18 minutes a corner.
      - latch bench from every node at 0 V with both comparator outputs high (project rows
        latch_both_fired_open and latch_both_fired_reset): 0 closed switches and 0 released resets
@@ -173,7 +181,7 @@ runs/signoff_figures.txt, unless a row names another run.
        as a plain diode. The charge that the pin's wiring takes on release still lifts the
        reference current at ss_cold.
      - pinloop.overshoot_pct (project row pin_loop_overshoot, at most 25%): 0.1 to 23.4% with
-       0.2 pF on the pin. osc.min_pulse_pct (row wake_min_pulse): 41.70% at ss_cold, the thinnest
+       0.2 pF on the pin. osc.min_pulse_pct (row wake_min_pulse): 41.69% at ss_cold, the thinnest
        margin of the macro.
    * - M2
      - vbpc from rhigh times current put the bases below their saturation voltage at tt, ff_hot
@@ -187,7 +195,7 @@ runs/signoff_figures.txt, unless a row names another run.
        ss_cold, and the phase margin at ff_hot was about 50 degrees with 0.5 pF on the pin.
      - minor
      - Tail 16u/1u, pair 8u/0.5u, NMOS mirrors 4u/2u (doc/failures/pin-amplifier-headroom.rst),
-       output capacitor 0.6 pF. The datasheet will allow 0.2 pF on the pin.
+       output capacitor 0.6 pF. The datasheet allows 0.2 pF on the pin.
      - pinloop at every corner (rows pin_loop_phase_margin, pin_loop_gain, pin_loop_startup):
        58.3 to 74.3 degrees, 25.1 to 28.4 dB, settled in 82 to 137 ns.
    * - M4
@@ -203,9 +211,11 @@ runs/signoff_figures.txt, unless a row names another run.
        discharge NMOS was widened to park near the switch's conducting level. On the extracted
        core the switch node carries about 120 fF and the ratio depends on the relation of the two
        gate edges (doc/failures/charge-ratio-extracted.rst).
-     - row charge (0.792 to 1.040) and row core_charge (1.085 to 1.218). At the crossings
-       (runs/crossings.txt) the whole oscillator gives 0.787 to 1.086, and the core bench misses
-       at ff, 1.08 V, 105 C with 1.327, listed in signoff/pending.
+     - row charge (0.753 to 0.999) and row core_charge (1.045 to 1.177). The core bench missed
+       at ff, 1.08 V, 105 C with 1.327; after the attempts recorded in
+       doc/failures/charge-ratio-extracted.rst the discharge NMOS is 2.88 um, and at the
+       crossings (runs/crossings.txt) the whole oscillator gives 0.751 to 1.051 and the core
+       bench 1.018 to 1.286. Both margins are thin.
    * - M6
      - With 0.5 pF on the pin, the amplifier's noise reaches the mirror; the jitter bench had
        about 10 fF there.

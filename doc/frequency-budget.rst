@@ -43,22 +43,23 @@ largest departure over the nine points of supply and temperature from the point 
      - 0.15%
    * - Frequency against temperature at 1.2 V, all causes
      - 0.5%
-     - 0.34%
-     - 0.29%
-     - 0.39%
+     - 0.33%
+     - 0.28%
+     - 0.38%
    * - Frequency over supply and temperature together
      -
-     - 1.11%
-     - 1.71%
+     - 1.10%
+     - 1.70%
      - 1.23%
    * - Worst case, the line above plus half a step
      - 2.75%
      - 1.69%
-     - 2.30%
-     - 1.81%
+     - 2.29%
+     - 1.80%
 
-The trim bench, which picks the code itself, gives 1.40% at tt, 1.85% at ss_cold and 1.33% at
-ff_hot (runs/signoff_run.txt). The loop delay at 1.2 V and 27 C is 1.65 ns at tt, 1.70 ns at ss_cold
+The trim bench, which picks the code itself, gives 1.52% at tt, 1.73% at ss_cold and 1.45% at
+ff_hot (runs/signoff_run.txt). The model gives 1.55%, 1.74% and 1.44% over the same grid
+(runs/model.txt). The loop delay at 1.2 V and 27 C is 1.65 ns at tt, 1.70 ns at ss_cold
 and 1.62 ns at ff_hot.
 
 Two lines overrun their budget, and the total holds all the same:

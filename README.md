@@ -41,37 +41,52 @@ runs/signoff_core_run.txt for signoff/wasrel_core.toml. Corners are tt (1.2 V, 2
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt: frequency at code 16 (E) | 46.56 to 49.44 MHz | 47.86 | | | met |
-| function_corners: frequency at code 16 (E) | 40 to 57.6 MHz | 47.86 | 42.77 | 53.23 | met |
-| freq_error: error after trim over supply and temperature (E) | at most 3% (stretch 1.5%) | 1.40 (code 16) | 1.85 (code 25) | 1.33 (code 8) | met; stretch missed at ss_cold |
-| untrimmed error at code 16 (E, reported) | none | 0.30% | 9.36% | 10.02% | reported |
-| duty (E) | 47 to 53% | 49.73 | 49.52 | 49.78 | met |
-| duty_mismatch, 16 samples at tt (E) | 47 to 53% | 49.37 to 50.45 | | | met |
-| charge, ramp a and b (E) | 0.7 to 1.3 | 0.912, 0.958 | 0.792, 0.855 | 0.978, 1.040 | met |
-| core_charge, the core alone (E) | 0.7 to 1.3 | 1.085 to 1.218 over the three corners | | | met |
+| function_tt: frequency at code 16 (E) | 46.56 to 49.44 MHz | 47.80 | | | met |
+| function_corners: frequency at code 16 (E) | 40 to 57.6 MHz | 47.80 | 42.72 | 53.16 | met |
+| freq_error: error after trim over supply and temperature (E) | at most 3% (stretch 1.5%) | 1.52 (code 16) | 1.73 (code 25) | 1.45 (code 8) | met; stretch missed at tt and ss_cold |
+| untrimmed error at code 16 (E, reported) | none | 0.42% | 9.47% | 9.87% | reported |
+| duty (E) | 47 to 53% | 49.71 | 49.50 | 49.76 | met |
+| duty_mismatch, 16 samples at tt (E) | 47 to 53% | 49.10 to 50.57 | | | met |
+| charge, ramp a and b (E) | 0.7 to 1.3 | 0.877, 0.923 | 0.753, 0.822 | 0.941, 0.999 | met |
+| core_charge, the core alone (E) | 0.7 to 1.3 | 1.045 to 1.177 over the three corners | | | met |
 | idd_active (E) | at most 600 uA | 305.6 | | | met |
 | idd_pd (E) | at most 2 uA | | | 1.03 | met |
-| wake, on clk (E) | at most 500 ns | 258.0 | 302.5 | 225.2 | met |
-| wake_min_pulse (E) | at least 40% | 45.43 | 41.70 | 48.91 | met, 1.7 points of margin at ss_cold |
-| startup, from vdd at 1.08 V (E) | at most 500 ns | 29.5 | 35.9 | 29.7 | met |
+| wake, on clk (E) | at most 500 ns | 258.2 | 302.8 | 225.5 | met |
+| wake_min_pulse (E) | at least 40% | 45.41 | 41.69 | 48.90 | met, 1.7 points of margin at ss_cold |
+| startup, from vdd at 1.08 V (E) | at most 500 ns | 29.8 | 36.1 | 30.2 | met |
 | jitter, period (estimate from .noise) | at most 40 ps (stretch 20) | 19.87 (E), 22.29 (S) | | | met; stretch met on E |
+| model_agreement, worst of codes 0, 16 and 31 (M against E) | at most 1% | 0.17 | 0.15 | 0.16 | met |
+| logic_bench, failures over 1800 releases on 9 model clocks | 0 | 0 | | | met |
+| logic_reset, unknown en or ready | 0 | 0 | | | met |
+| flow_violations (routing, antenna, DRC without density) | 0 | 0 | | | met |
+| flow_setup_slack, flow_hold_slack, worst of slow and fast, 5% derate | at least 0 ns | 4.99, 0.107 | | | met |
 | drawn core area | reported | 3402 um2 (58.5 x 58.2 um) | | | reported |
 | iref_ua into the macro (E, printed) | none | 9.98 | 9.77 | 10.17 | reported |
 
-Project rows, in the same runs: pin loop (S, with the extracted core as its load and 0.2 pF on
-the pin) phase margin 58.3 to 74.3 degrees, loop gain 25.1 to 28.4 dB, pin 387.6 to 393.9 mV,
-settled within 1% in 82 to 137 ns after release, overshoot 0.1 to 23.4%; mirror_top (E, at
-1.08 V) at least 0.999; latch with both comparators high opens both switches and resets both
-ramps at every corner (S); wake_min_pulse_mismatch at least 44.37% over 16 samples at tt (E);
-comp_wake_peak 0.095 to 0.124 mV (S); powerup_hold 8 cycles, powerup_no_early_clk 0 and
-powerup_ready 1 at every corner (E). The core's layout rules: LU.b 2.55 um (at most 20), Metal1
-wide-line space 0.54 um, Metal3 wide-line space 18.08 um, and no other wide-metal class with
-anything to measure. Both planted faults of signoff/wasrel_core.toml are caught: the discharge
-NMOS removed (core_charge) and the dummy's gate labelled with the switch gate (LVS).
+E marks a figure on the extracted core (the other cells as schematics), S on schematics and M a
+model figure. Project rows, in the same runs: pin loop (S, with the extracted core as its load and
+0.2 pF on the pin) phase margin 58.3 to 74.3 degrees, loop gain 25.1 to 28.4 dB, pin 387.6 to 393.9
+mV, settled within 1% in 82 to 137 ns after release, overshoot 0.1 to 23.4%; mirror_top (E, at
+1.08 V) at least 0.9995; the model's trim steps (M, steps bench) 0.95 to 1.50%; latch with both
+comparators high opens both switches and resets both ramps at every corner (S);
+wake_min_pulse_mismatch at least 44.14% over 16 samples at tt (E); comp_wake_peak 0.095 to 0.124 mV
+(S); powerup_hold 8 cycles, powerup_no_early_clk 0 and powerup_ready 1 at every corner (E). The
+core's layout rules: LU.b 2.55 um (at most 20), Metal1 wide-line space 0.54 um, Metal3 wide-line
+space 18.08 um, and no other wide-metal class with anything to measure. All four planted faults
+are caught: the discharge NMOS removed (core_charge) and the dummy's gate labelled with the switch
+gate (LVS) in signoff/wasrel_core.toml; legs 1 and 2 of the drawn mirror array with each other's
+widths (trim_step_smallest) and the counter's done compare at 7 (logic_bench) in signoff/wasrel.toml.
 
-The counter's logic bench, reset test and flow pass in `signoff sim` of their benches (see Wake-up
-counter logic and flow). The model and the datasheet are not built yet, and their rows are open. Open items, with their reasons, are listed in signoff/pending, which CI
-prints.
+At the crossings (make crossings, runs/crossings.txt) the charge ratio stays within 0.751 to 1.051
+on the whole oscillator and 1.018 to 1.286 on the core alone, and the trim search at ss_cold over
+four mismatch seeds picks codes 23 to 25 and leaves 1.73 to 2.54%. The model over the whole supply
+and temperature grid at each corner is in runs/model.txt (make model-record), with the trim's
+reach, the wake-up and the accumulated jitter. The datasheet is doc/datasheet.md, with its plots in
+doc/figures (make plots).
+
+signoff/pending holds no row of the specification. The stretch rows are printed by every run: the
+error after trim misses 1.5% at tt (1.52%) and ss_cold (1.73%), and the period jitter meets 20 ps
+on the extracted core.
 
 ## Pins
 
@@ -102,10 +117,10 @@ the oscillator runs only once vref is valid.
 | rtl/ | the wake-up counter in SystemVerilog (8 cycles by parameter) |
 | flow/ | the counter's configuration, constraints and tracks for the stock OpenROAD flow |
 | benches/ | ngspice decks (osc, pd, powerup, core, pd_entry), their shared fixture, block benches in benches/blocks, the d_cosim wrapper, and the configurations of the recorded runs (records.toml, records_core.toml) |
-| wasrel/ | Python measurement code: osc and powerup post scripts, the trim search, the jitter estimate, the frequency budget, the layout-rule measurement, and the counter's cocotb bench, logic driver and flow driver |
+| wasrel/ | Python: the model, osc and powerup post scripts, the trim search, the jitter estimate, the frequency budget, the layout-rule measurement, the counter's cocotb bench, logic driver and flow driver, and the datasheet's plots |
 | tests/ | pytest tests of that code, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the two configurations, the locked limits (unchanged copies) and the open items |
-| doc/ | the design review table, the frequency budget and a note for each design failure |
+| doc/ | the datasheet and its plots (doc/figures, made by make plots), the design review table, the frequency budget and a note for each design failure |
 | runs/ | recorded runs, each file saying which target wrote it |
 
 ## Running it
@@ -115,7 +130,7 @@ a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everythin
 on the open list. It also needs ngspice 45 with d_cosim and Icarus support, xschem, Magic, Icarus
 Verilog, the IHP SG13G2 kit under $PDK_ROOT, and for the counter's flow OpenROAD-flow-scripts under
 $FLOW_HOME with Yosys, OpenROAD, OpenSTA and KLayout. Python packages (numpy, scipy, pytest, klayout,
-cocotb) come from PyPI into build/venv; no Debian package is installed.
+cocotb, matplotlib) come from PyPI into build/venv; no Debian package is installed.
 
     make typical    # builds everything, then the whole oscillator at tt, printing its figures
     make check      # builds everything, runs the tests and signoff run on every configuration (the CI test command)
@@ -125,16 +140,17 @@ and compiles the counter for d_cosim. Generated netlists and the GDS live in bui
 committed. Recorded runs, outside CI: `make record` (both sign-offs), `make crossings` (each block's
 shortest bench at slow and cold, fast and hot at 1.08 V, and passives against transistors, and the
 trim search at ss_cold over four mismatch seeds), `make pd-entry` (power-down entry 1 ns after a
-clk_raw edge), `make budget` (the frequency budget per source) and `make charge-codes` (the charge
-figure at codes 0 and 31 at ss_cold and ff_hot, not recorded for the drawn core yet). In runs/crossings.txt
-the osc bench reads missed on function_tt, a row set at tt alone that the crossings run at other
-corners; the core bench misses core_charge at ff, 1.08 V, 105 C, which is listed in signoff/pending.
-The trim search at ss_cold over four mismatch seeds picks codes 23 to 25 and gives 1.85 to 2.19%.
+clk_raw edge), `make budget` (the frequency budget per source), `make model-record` (the model over
+the whole grid at each corner) and `make charge-codes` (the charge figure at codes 0 and 31 at
+ss_cold and ff_hot, not recorded for the drawn core yet). `make plots` draws the datasheet's plots
+from these records. In runs/crossings.txt the osc bench reads missed on function_tt, a row set at tt
+alone that the crossings run at other corners.
 
 The ramp capacitors are set from the extracted core at tt: 22.9 um x 22.9 um cap_cmim gives
-47.86 MHz at code 16. The extracted core holds about 570 transistors, because every mirror unit
+47.80 MHz at code 16. The extracted core holds about 570 transistors, because every mirror unit
 and comparator finger is its own device, so a whole-oscillator microsecond takes about 6 minutes
-on one core; CI runs every configuration whole in about half an hour on 8 cores.
+on one core. `make check` runs both configurations at once; on 8 cores the macro's takes about
+half an hour, most of it in the 19 whole-oscillator runs of the osc bench.
 
 ## Benches
 
@@ -254,7 +270,8 @@ at 0, 1, x or z, or toggling, and are reset by pd or by por alone. Every x or z 
 reset, at release and after counting adds to unknown_outputs. It then runs the cocotb bench
 (wasrel/wakeup_bench.py) once for each clock in the file, which is a JSON list of objects with
 corner, code, start_ns (first rising edge after pd falls), period_ns and jitter_ps (rms period
-jitter). Until the model writes that file, the bench reads tests/cases/wakeup_clocks.json.
+jitter). The configured bench reads runs/model_clocks.json, the model's clk_raw at codes 0, 16 and
+31 at each corner's own supply and temperature (make model-record).
 
 For each clock the bench plays 200 releases from a fixed seed (wasrel/wakeup_stimulus.py). clk_raw
 is low in power-down and starts start_ns after pd falls, with a fresh period drawn for every cycle.
@@ -276,8 +293,8 @@ result that can't be read makes the command exit with an error and print no figu
 The flow bench, `python -m wasrel.flow`, runs OpenROAD-flow-scripts from $FLOW_HOME on
 flow/config.mk with its work folder in the run folder, then the flow's KLayout DRC, then OpenSTA on
 the routed netlist and parasitics with the slow and then the fast Liberty loaded alone, each with a
-derate of 0.95 early and 1.05 late. The clock on clk_raw is 12 ns, against 15.5 ns for code 31 at
-ff_hot. pd and por are false paths, and en and ready must settle before the next rising edge.
+derate of 0.95 early and 1.05 late. The clock on clk_raw is 12 ns, against 16.1 ns for code 31 at
+ff_hot, the fastest clk_raw in the model over the whole grid (runs/model.txt). pd and por are false paths, and en and ready must settle before the next rising edge.
 
 | Figure | Source |
 |---|---|
@@ -293,8 +310,8 @@ The density rules (global and windowed Activ, GatPoly and metal density) fail on
 of a few standard cells, because they are met by the fill of the macro and the chip around it. They are counted
 apart, so that they can be read in every run.
 
-In `signoff sim` the logic bench printed failures 0 over 600 releases and 11,297 checks, and
-unknown_outputs 0, in about 1 s. The flow printed violations 0 (density 13), setup slack 4.99 ns
+In the recorded sign-off run (make record) the logic bench printed failures 0 over 1,800 releases
+(200 on each of the model's 9 clocks) and 33,013 checks, and unknown_outputs 0. The flow printed violations 0 (density 13), setup slack 4.99 ns
 (slow corner, the half-cycle path from the count into en) and hold slack 0.107 ns (fast corner),
-in 51 s of processor time. The planted fault (tests/faults/wakeup_count_short.patch, en one cycle
-early) gave failures 1,410 in a patched copy.
+in 51 s of processor time in `signoff sim`. The planted fault (tests/faults/wakeup_count_short.patch,
+en one cycle early) is caught by logic_bench in the same run.

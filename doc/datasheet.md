@@ -1,0 +1,176 @@
+# Wasrel: 48 MHz relaxation oscillator for IHP SG13G2
+
+Wasrel is a hard macro that makes the core clock of a microcontroller. It runs from 1.08 to 1.32 V
+and -40 to 105 C on sg13_lv devices, takes a 10 uA reference current sunk by the SoC and a 0.4 V
+reference, and is trimmed by a static 5-bit code. A power-down pin stops it at about 1 uA, and a
+wake-up counter holds the clock output low until the oscillator has run 8 cycles.
+
+Two ramp capacitors are charged in turn by a trimmed mirror current. Each ramp is compared with
+vref, and the comparator that fires flips an SR latch, which resets that ramp and starts the
+other. A discharge NMOS at each charge-switch node sinks the mirror current while the switch is
+open and parks the node where the switch conducts, so no parasitic charge dumps into the ramp
+capacitor when the switch closes and none is taken from it.
+
+## Block diagram
+
+    iref --> [bias + pinamp] --vbp,vbpc--> [mirror a] --ia--> +--------+ ramp_a --> [comp a] --> R --+
+      vref --^        |                   [mirror b] --ib--> | timing | ramp_b --> [comp b] --> S --+
+    trim[4:0] --------+------------------------+               +--------+   vref --+                  |
+                                                    ^ g_a r_a g_b r_b gab gbb                        |
+                                                    +-------------------- [latch] <-----------------+
+    pd --> every block                                                       | Q
+                                                   clk_raw <--- [outbuf] <-- en <-- [wake-up counter] <-- por
+                                                   clk <--------+                      +--> ready
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| iref | input | 10 uA sunk by the SoC; held at vref by the macro; disconnected and clamped to vss in power-down |
+| vref | input | 0.4 V reference, gate load only, 1 pF on the macro |
+| pd | input | power-down, active high |
+| trim0 to trim4 | input | static trim code, trim4 the most significant bit; 16 is nominal |
+| por | input | power-on reset, to the wake-up counter only, active high |
+| clk_raw | output | free-running oscillator clock |
+| clk | output | clock, low until ready; 50 fF load |
+| ready | output | high once clk runs |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -40 | 27 | 105 | C |
+| Reference current sunk from iref | | 10 | | uA |
+| Sink compliance, voltage that the pin leaves the sink | 0.2 | | | V |
+| Wiring capacitance on iref | | | 0.2 | pF |
+| vref | | 0.4 | | V |
+| vref source resistance | | 1 | | kOhm |
+| Load on clk | | 50 | | fF |
+
+The specification's rows are held on these benches: iref sunk by a kit NMOS mirror fed with 10 uA,
+with 10 MOhm beside it; vref and the digital pins through 1 kOhm with 50 ps edges; clk loaded with
+50 fF and clk_raw with a kit buffer.
+
+## Characteristics
+
+Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives) and ff_hot (1.32 V, 105 C,
+bcs passives). E marks a figure on the extracted core with the other cells as schematics, S one on
+schematics, M a model figure. E and S figures come from the sign-off run that `make record` keeps
+(runs/signoff_run.txt, runs/signoff_figures.txt, runs/signoff_core_run.txt), M figures from
+`make model-record` (runs/model.txt) unless the row names another run.
+
+| Parameter | Limit | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|---|
+| Frequency at code 16 (E) | 40 to 57.6; 46.56 to 49.44 at tt | 47.80 | 42.72 | 53.16 | MHz |
+| Code picked at 1.2 V, 27 C (E) | | 16 | 25 | 8 | |
+| Error after trim, 1.08 to 1.32 V, -40 to 105 C (E) | 3 (stretch 1.5) | 1.52 | 1.73 | 1.45 | % |
+| Error after trim over the same grid (M) | | 1.55 | 1.74 | 1.44 | % |
+| Untrimmed error at code 16 (E) | reported | 0.42 | 9.47 | 9.87 | % |
+| Model against transistors at codes 0, 16, 31, model bench (M, E) | 1 | 0.17 | 0.15 | 0.16 | % |
+| Largest and smallest trim step, steps bench (M) | 2.0 and 0.5 (project) | 1.49, 0.96 | 1.50, 0.98 | 1.47, 0.95 | % |
+| Duty cycle (E) | 47 to 53 | 49.71 | 49.50 | 49.76 | % |
+| Duty cycle, 16 mismatch samples at tt (E) | 47 to 53 | 49.10 to 50.57 | | | % |
+| Charge ratio in 200 ps, ramps a and b (E) | 0.7 to 1.3 | 0.877, 0.923 | 0.753, 0.822 | 0.941, 0.999 | |
+| Charge ratio, the drawn core alone (E) | 0.7 to 1.3 | 1.045 to 1.177 over the three corners | | | |
+| Active supply current (E) | 600 at tt | 305.6 | 369.0 | 353.3 | uA |
+| Power-down supply current (E) | 2 at ff_hot | | | 1.03 | uA |
+| Wake-up, pd release to clk's first whole cycle (E) | 500 | 258.2 | 302.8 | 225.5 | ns |
+| Wake-up at code 16, model bench (M) | | 268.3 | 308.8 | 236.3 | ns |
+| Narrowest output pulse after release (E) | 40 | 45.41 | 41.69 | 48.90 | % of period |
+| Start from a supply ramp, vdd at 1.08 V to clk_raw (E) | 500 | 29.8 | 36.1 | 30.2 | ns |
+| Period jitter, estimate from .noise (E; S) | 40 (stretch 20) | 19.87; 22.29 | | | ps rms |
+| Pin loop phase margin, 0.2 pF on iref (S, E core) | 45 (project) | 66.8 | 74.3 | 58.3 | deg |
+| iref pin voltage (S, E core) | 200 (project) | 391.8 | 387.6 | 393.9 | mV |
+| Core area (drawn) | reported | 3402 | | | um2 |
+
+The figures at other supplies and temperatures, and at every code, are in runs/model.txt (model)
+and runs/trim_grid.txt (extracted). At the crossings that the ranges allow (ff at 1.08 V and 105 C,
+and the passives against the transistors) the charge ratio stays within 0.751 to 1.051 on the whole
+oscillator and 1.018 to 1.286 on the drawn core alone (make crossings, runs/crossings.txt).
+
+## Trim
+
+The code adds binary-weighted legs of 1 to 16 units to a base of 60 units, so each step is about
+1.3% of the frequency, falling from 1.5% at code 0 to 1.0% at code 31. The code is picked at 1.2 V
+and 27 C. Its reach at each corner, in the model at 1.2 V and 27 C (runs/model.txt, make
+model-record):
+
+| Corner | Code 0 | Code 31 | Code for 48 MHz | Steps |
+|---|---|---|---|---|
+| tt | 38.73 MHz (-19.3%) | 55.91 MHz (+16.5%) | 16 | 0.96 to 1.49% |
+| ss_cold | 35.07 MHz (-26.9%) | 51.01 MHz (+6.3%) | 25 | 0.99 to 1.51% |
+| ff_hot | 42.89 MHz (-10.6%) | 61.46 MHz (+28.0%) | 8 | 0.94 to 1.46% |
+
+The slow corner reaches least far up. Over four fixed mismatch seeds at ss_cold the trim search on the
+extracted core picks codes 23 to 25 and leaves 1.73 to 2.54% over supply and temperature (make
+crossings, runs/crossings.txt), so six codes or more stay above the highest pick.
+
+## Wake-up and power-down
+
+After pd falls the bias turns on in 58 to 86 ns (model, time to 90% of the mirror current), ramp b
+charges first, and its comparator gives clk_raw its first rising edge. The counter counts 8 rising
+edges of clk_raw and raises en and ready on the next falling edge, so clk passes whole pulses. pd or
+por resets the counter at any time.
+
+In power-down the iref pin is disconnected and clamped to vss, every mirror device is off, both ramps
+are held at vss, the latch is at reset and clk_raw and clk are low.
+
+## Jitter
+
+ngspice has no periodic noise analysis, so the jitter figures are estimates from .noise: the
+comparator's input noise and the reset switch's kT/C over the ramp slope, and the ramp current's noise
+integrated over the interval. The model's accumulated jitter at the code picked at each corner's own
+supply and temperature (runs/model.txt, model figures):
+
+| Cycles | 1 | 10 | 100 | 1000 |
+|---|---|---|---|---|
+| tt, code 16 | 23.2 ps | 103 ps | 551 ps | 2.50 ns |
+| ss_cold, code 25 | 23.3 ps | 105 ps | 578 ps | 2.64 ns |
+| ff_hot, code 8 | 24.1 ps | 104 ps | 528 ps | 2.36 ns |
+
+Over one cycle the model integrates the current's flicker noise over a whole period, so it reads
+above the jitter bench's period jitter, which adds two half periods as independent. Beyond about 20
+cycles the mirror current's flicker noise dominates and the error grows faster than the square root
+of the cycles.
+
+## Integration notes
+
+- **iref sink.** The macro holds iref at vref (about 0.39 V) through its own loop, so the SoC's sink
+  sees a fixed voltage and needs at least 0.2 V of compliance. Keep the wiring on iref below 0.2 pF,
+  the load with which the loop's phase margin is shown. In power-down the pin is clamped to vss, so
+  the sink may keep running.
+- **vref.** vref drives only gates and has 1 pF on the macro, which holds it through the comparators'
+  kickback with a 1 kOhm source. vref must be valid before pd is released, because the mirror
+  current follows it and the oscillator starts only once it is there.
+- **por during a supply ramp.** Only pd and por reset the counter. If the supply ramps with pd low,
+  hold por high until the supply is good; the powerup bench releases it 20 ns after the ramp ends
+  and sees no clk edge before.
+- **Entering power-down.** pd cuts the clk pulse in flight (a pulse of 1.4 to 2.3 ns when pd rises
+  1.2 to 1.9 ns after a clk_raw edge, runs/pd_entry.txt). Move the SoC's clock off clk before
+  raising pd.
+- **Counter layout.** The counter goes through the kit's stock OpenROAD flow with no routing, antenna
+  or DRC violation, and positive setup and hold slack at the slow and fast Liberty corners with a
+  5% derate, at a 12 ns clock. The whole-chip density rules are left to the fill of the macro and
+  the chip.
+
+## Plots
+
+Each plot is made by `make plots` (wasrel/plots.py) from the recorded runs that it names.
+
+![Frequency against trim code at each corner's own supply and temperature: model lines, extracted-core points](figures/frequency_code.png)
+
+![Frequency after trim against temperature and supply](figures/frequency_trimmed.png)
+
+![Wake-up at tt](figures/wake_up.png)
+
+![Drawn core](figures/core_layout.png)
+
+## Layout
+
+The core (both mirror output branches, the timing stage and both comparators) is one drawn cell,
+wasrel_core, of 58.5 x 58.2 um (3402 um2). The two ramp capacitors sit side by side on the axis of
+symmetry, the mirror units of both branches are interleaved above them, and the comparators are
+mirrored left and right. The bias, pin amplifier, latch and output buffer are not drawn yet, and
+their figures come from schematics with estimated wire loads.
