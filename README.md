@@ -84,7 +84,9 @@ and temperature grid at each corner is in runs/model.txt (make model-record), wi
 reach, the wake-up and the accumulated jitter. The datasheet is doc/datasheet.md, with its plots in
 doc/figures (make plots).
 
-signoff/pending holds no row of the specification. The stretch rows are printed by every run: the
+The recorded run of signoff/wasrel.toml ends in SIGNOFF FAIL only because signoff/pending still held
+the row model_agreement when it ran, and signoff fails a pending row under which nothing fails; the
+run met it with 0.17%, and the row was then removed. signoff/pending holds no row of the specification. The stretch rows are printed by every run: the
 error after trim misses 1.5% at tt (1.52%) and ss_cold (1.73%), and the period jitter meets 20 ps
 on the extracted core.
 
