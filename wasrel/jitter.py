@@ -228,8 +228,9 @@ def spectrum(path):
         raise JitterError(str(error)) from None
 
 
-def estimate(folder, header, netlist, spiceinit):
-    """Components and total of the period jitter for one netlist, in s."""
+def noise_terms(folder, header, netlist, spiceinit):
+    """The .noise runs of one netlist: comparator and reset noise (V rms), the ramp current's spectrum
+    (Hz, A^2/Hz), the ramp slope (V/s) and the ramp current (A)."""
     folder.mkdir(parents=True, exist_ok=True)
     probe, flat = probe_core(Path(netlist).read_text())
     probe_path = folder / "core_probe.spice"
@@ -242,11 +243,23 @@ def estimate(folder, header, netlist, spiceinit):
     gain = printed(comparator, "gain")
     if not gain > 0:
         raise JitterError(f"comparator first-stage gain is {gain}")
-    comparator_v = math.sqrt(integrate(*spectrum(folder / "comparator_noise.txt"))) / gain
-    charge_c = math.sqrt(charge_variance(*spectrum(folder / "current_noise.txt")))
-    reset_v = math.sqrt(integrate(*spectrum(folder / "reset_noise.txt")))
-    slope = printed(ramp, "slope")
-    ramp_current = printed(current, "current")
+    frequency, current_density = spectrum(folder / "current_noise.txt")
+    return {
+        "comparator_v": math.sqrt(integrate(*spectrum(folder / "comparator_noise.txt"))) / gain,
+        "reset_v": math.sqrt(integrate(*spectrum(folder / "reset_noise.txt"))),
+        "frequency": frequency,
+        "current_density": current_density,
+        "slope": printed(ramp, "slope"),
+        "current": printed(current, "current"),
+    }
+
+
+def estimate(folder, header, netlist, spiceinit):
+    """Components and total of the period jitter for one netlist, in s."""
+    terms = noise_terms(folder, header, netlist, spiceinit)
+    comparator_v, reset_v, slope = terms["comparator_v"], terms["reset_v"], terms["slope"]
+    charge_c = math.sqrt(charge_variance(terms["frequency"], terms["current_density"]))
+    ramp_current = terms["current"]
     return {
         "comparator": comparator_v / slope,
         "current": charge_c / ramp_current,

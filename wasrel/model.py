@@ -23,7 +23,6 @@ import argparse
 import json
 import math
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
@@ -43,7 +42,6 @@ SWEEP_STEP = 0.01                # V, ramp voltages of the current sweep
 SWEEP_TOP = 0.48
 TRIP_FROM, TRIP_TO, TRIP_STEP = 0.36, 0.44, 0.0002
 EDGE_LOW, EDGE_HIGH = 0.1, 0.2   # straight part of the ramp, for its start and its capacitance
-CELLS = ["wasrel_bias", "wasrel_pinamp", "wasrel_core", "wasrel_latch", "wasrel_outbuf"]
 GRID_SUPPLIES = (1.08, 1.2, 1.32)
 GRID_TEMPERATURES = (-40.0, 27.0, 105.0)
 JITTER_CYCLES = (1, 2, 5, 10, 20, 50, 100, 200, 500, 1000)
@@ -152,27 +150,27 @@ class Parameters:
     settle: float = math.nan       # bias on, from power-down release
     noise: dict = field(default_factory=dict)
 
-    def ramp(self, side, code):
+    def ramp_terms(self, side, code):
+        """Current against ramp voltage at code, capacitance and trip point of ramp side."""
         current = self.current_a if side == "a" else self.current_b
-        capacitance = self.capacitance_a if side == "a" else self.capacitance_b
-        trip = self.trip_a if side == "a" else self.trip_b
-        key = str(code)
-        if key not in current:
+        if str(code) not in current:
             raise ModelError(f"no mirror current for code {code} at {self.corner}")
+        return (np.asarray(current[str(code)], float), self.capacitance_a if side == "a" else self.capacitance_b,
+                self.trip_a if side == "a" else self.trip_b)
+
+    def ramp(self, side, code):
+        current, capacitance, trip = self.ramp_terms(side, code)
         voltage = np.asarray(self.voltage, float)
-        return ramp_time(voltage, np.full(voltage.size, capacitance), np.asarray(current[key], float), trip)
+        return ramp_time(voltage, np.full(voltage.size, capacitance), current, trip)
 
     def ramp_between(self, side, code, low):
         """Ramp time from low to the trip point (s), from C and I alone."""
-        current = np.asarray((self.current_a if side == "a" else self.current_b)[str(code)], float)
-        capacitance = self.capacitance_a if side == "a" else self.capacitance_b
-        trip = self.trip_a if side == "a" else self.trip_b
+        current, capacitance, trip = self.ramp_terms(side, code)
         grid = np.linspace(low, trip, 81)
         return float(capacitance * np.trapezoid(np.interp(grid, np.asarray(self.voltage, float), 1.0 / current), grid))
 
     def delay(self, side, code):
         """t_d of the half period in which ramp side charges, interpolated over the measured codes."""
-        other = "b" if side == "a" else "a"
         measured = sorted(int(c) for c in self.delays)
         if not measured:
             raise ModelError(f"no loop delays at {self.corner}")
@@ -526,27 +524,12 @@ def grid(args):
 
 def noise(folder, header, netlist):
     """Comparator, reset and current noise at the corner, as the jitter bench takes them from .noise."""
-    spiceinit = Path(header).with_name(".spiceinit")
-    folder.mkdir(parents=True, exist_ok=True)
     try:
-        probe, flat = jitter.probe_core(Path(netlist).read_text())
-        probe_path = folder / "core_probe.spice"
-        probe_path.write_text(probe)
-        head = jitter.common(header, netlist, probe_path)
-        comparator = jitter.run_deck(folder, "comparator", jitter.comparator_deck(head, flat), spiceinit)
-        current = jitter.run_deck(folder, "current", jitter.current_deck(head), spiceinit)
-        jitter.run_deck(folder, "ramp", jitter.ramp_deck(head), spiceinit)
-        gain = jitter.printed(comparator, "gain")
-        frequency_points, current_density = jitter.spectrum(folder / "current_noise.txt")
-        return {
-            "comparator_v": math.sqrt(jitter.integrate(*jitter.spectrum(folder / "comparator_noise.txt"))) / gain,
-            "reset_v": math.sqrt(jitter.integrate(*jitter.spectrum(folder / "reset_noise.txt"))),
-            "current": jitter.printed(current, "current"),
-            "frequency": frequency_points.tolist(),
-            "current_density": current_density.tolist(),
-        }
+        terms = jitter.noise_terms(folder, header, netlist, Path(header).with_name(".spiceinit"))
     except (jitter.JitterError, OSError) as error:
         raise ModelError(f"noise runs: {error}") from None
+    return {"comparator_v": terms["comparator_v"], "reset_v": terms["reset_v"], "current": terms["current"],
+            "frequency": terms["frequency"].tolist(), "current_density": terms["current_density"].tolist()}
 
 
 # RECORDS
@@ -556,6 +539,11 @@ def own_point(fitted):
     if len(with_noise) != 1:
         raise ModelError(f"{len(with_noise)} grid points of {fitted[0].corner} carry noise densities, one needed")
     return with_noise[0]
+
+
+def nominal_point(fitted):
+    """The grid point at 1.2 V and 27 C, where the code is picked."""
+    return next(p for p in fitted if (p.vdd, p.temp) == (1.2, 27.0))
 
 
 def picked_code(parameters, target=trim.TARGET_HZ):
@@ -580,7 +568,8 @@ def report_lines(fitted):
     """The model's figures at one corner over the grid, as text."""
     own = own_point(fitted)
     corner = own.corner
-    code = picked_code(next(p for p in fitted if (p.vdd, p.temp) == (1.2, 27.0)))
+    nominal = nominal_point(fitted)
+    code = picked_code(nominal)
     lines = [f"corner {corner}: the code picked at 1.2 V and 27 C is {code}",
              "frequency against code (MHz), each supply and temperature:",
              "  V      C     " + " ".join(f"{c:6d}" for c in CODES)]
@@ -590,7 +579,6 @@ def report_lines(fitted):
         trimmed.append(values[code])
         lines.append(f"  {p.vdd:.2f} {p.temp:6.1f} " + " ".join(f"{v / 1e6:6.2f}" for v in values))
     worst = max(100 * abs(f / trim.TARGET_HZ - 1) for f in trimmed)
-    nominal = next(p for p in fitted if (p.vdd, p.temp) == (1.2, 27.0))
     low, high = nominal.frequency(CODES[0]), nominal.frequency(CODES[-1])
     values = steps_pct([nominal.frequency(c) for c in CODES])
     lines += [f"frequency error after trim over the grid: {worst:.2f} %",
@@ -609,8 +597,7 @@ def report_lines(fitted):
 def summary(fitted):
     """The model's figures at one corner, for the datasheet's plots."""
     own = own_point(fitted)
-    nominal = next(p for p in fitted if (p.vdd, p.temp) == (1.2, 27.0))
-    code = picked_code(nominal)
+    code = picked_code(nominal_point(fitted))
     return {"vdd": own.vdd, "temp": own.temp, "code": code,
             "grid": [{"vdd": p.vdd, "temp": p.temp, "mhz": [round(p.frequency(c) / 1e6, 4) for c in CODES]}
                      for p in fitted],
