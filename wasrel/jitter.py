@@ -1,8 +1,10 @@
 """Period jitter estimate from .noise: comparator, current-source and reset noise over the ramp slope.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is
-an estimate. Each half period adds three independent terms: the comparator's input noise at the crossing,
-the mirror current's noise integrated over the ramp, and the kT/C left on the ramp when its reset opens.
+an estimate. Each half period has three terms: the comparator's input noise at the crossing, the mirror
+current's noise integrated over the ramp, and the kT/C left on the ramp when its reset opens. The part of
+the current's noise that comes from the shared reference path moves both halves alike and adds linearly
+over a period, and the rest adds in quadrature.
 """
 
 import argparse
@@ -21,6 +23,7 @@ F_LOW, F_HIGH = 1e4, 1e11     # a 100 us record up to well past every pole
 POINTS_PER_DECADE = 40
 CELLS = ["wasrel_bias", "wasrel_pinamp", "wasrel_core", "wasrel_latch", "wasrel_outbuf"]
 PIN_LOAD = "0.2p"             # the most SoC wiring on iref that the datasheet allows
+COMMON_TOLERANCE = 1e-6       # of the single branch's charge variance, far above the printed digits
 
 
 class JitterError(Exception):
@@ -49,14 +52,41 @@ def charge_variance(frequency, current_density, interval=HALF_PERIOD):
     return integrate(frequency, np.asarray(current_density, float) * weight)
 
 
-def period_jitter(comparator_v, slope, charge_c, current, reset_v):
-    """Period jitter in s from rms figures of one half period: comparator and reset noise in V,
-    charge noise in C, ramp slope in V/s and ramp current in A. Two independent halves make a period."""
+def split_charge(single, difference):
+    """Branch-own and common charge variance (C^2) of one branch, from the single branch's variance and
+    that of the difference of the two branch currents.
+
+    With i_a = c + n_a and i_b = c + n_b, where n_a and n_b are independent and alike, the difference
+    carries 2 var(n) and the single branch var(c) + var(n), so own = difference / 2 and
+    common = single - own. A common part below zero means the branches do not match, so it fails unless
+    it is within COMMON_TOLERANCE.
+
+    Split the variances, not the densities. Above about 300 MHz the two branches' noise is slightly
+    anticorrelated, so the common density dips below zero there, worth about 0.1% of the variance at tt.
+    """
+    for name, value in (("single branch", single), ("difference", difference)):
+        if not (math.isfinite(value) and value >= 0):
+            raise JitterError(f"{name} charge variance is {value}")
+    own = difference / 2
+    common = single - own
+    if common < -COMMON_TOLERANCE * single:
+        raise JitterError(f"the common part of the current's noise is negative ({common:.4g} C^2 against "
+                          f"{single:.4g} C^2 for one branch); the branches do not match")
+    return own, max(common, 0.0)
+
+
+def period_jitter(comparator_v, slope, own_c, common_c, current, reset_v):
+    """Period jitter in s from rms figures of one half period: comparator and reset noise in V, branch-own
+    and common charge noise in C, ramp slope in V/s and ramp current in A.
+
+    The comparator, reset and branch-own terms of the two halves are independent. The common term moves
+    both halves the same way, so it doubles over a period, which is exact below 1/T and a bound above it.
+    """
     for name, value in (("slope", slope), ("current", current)):
         if not value > 0:
             raise JitterError(f"{name} must be positive, got {value}")
-    half = (comparator_v / slope) ** 2 + (charge_c / current) ** 2 + (reset_v / slope) ** 2
-    return math.sqrt(2 * half)
+    half = (comparator_v / slope) ** 2 + (own_c / current) ** 2 + (reset_v / slope) ** 2
+    return math.sqrt(2 * half + (2 * common_c / current) ** 2)
 
 
 # DECKS
@@ -64,8 +94,8 @@ def common(header, netlist, probe):
     return f".include {header}\n.include {netlist}\n.include {probe}\n"
 
 
-def probe_core(netlist_text, nets=("ramp_a",)):
-    """A copy of wasrel_core, named wasrel_core_probe, with inner nets (ramp_a) brought out as last ports.
+def probe_core(netlist_text, nets=("ramp_a", "ramp_b")):
+    """A copy of wasrel_core, named wasrel_core_probe, with inner nets (the ramps) brought out as last ports.
 
     The ramps are labelled in the drawn core, so the extracted netlist keeps their names. The decks drive
     or hold them from outside. Returns (subcircuit text, whether the core is flat).
@@ -91,7 +121,14 @@ def difference_node(flat):
     return "v(xcore.xcomp_a_d1, xcore.xcomp_a_d2)" if flat else "v(xcore.xcomp_a.d1, xcore.xcomp_a.d2)"
 
 
-BIAS = f"""
+# INSTANCES
+# Every deck places the bias, the pin amplifier and the core through these lines alone.
+MACRO = """xbias iref vg vbp vbpc pd pdb vdd 0 wasrel_bias
+xpinamp iref vref vg pd pdb vdd 0 wasrel_pinamp
+xcore vbp vbpc t0 t0 t0 t0 t4 vref g_a r_a g_b r_b gab gbb s r pd pdb vdd 0 ramp_a ramp_b wasrel_core_probe
+"""
+
+BENCH = f"""
 vbench vdd_bench 0 {{vdd}}
 iref_feed vdd_bench sink_gate 10u
 xsink_diode sink_gate sink_gate 0 0 sg13_lv_nmos w=4u l=2u ng=2
@@ -103,15 +140,11 @@ vpd pd 0 0
 vvref vref_src 0 0.4
 rvref vref_src vref 1k
 xcvref vref 0 cap_cmim w=26u l=26u
-xbias iref vg vbp vbpc pd pdb vdd 0 wasrel_bias
-xpinamp iref vref vg pd pdb vdd 0 wasrel_pinamp
 vt4 t4 0 {{vdd}}
 vt0 t0 0 0
 xlatch_load_r 0 r 0 0 sg13_lv_nmos w=1.5u l=0.13u
 xlatch_load_s 0 s 0 0 sg13_lv_nmos w=1.5u l=0.13u
 """
-
-CORE = "xcore vbp vbpc t0 t0 t0 t0 t4 vref g_a r_a g_b r_b gab gbb s r pd pdb vdd 0 ramp_a wasrel_core_probe\n"
 
 # ramp b parked and in reset in the comparator and current decks
 PARK_B = "vgb g_b 0 {vdd}\nvrb r_b 0 {vdd}\nvgbb gbb 0 0\n"
@@ -120,11 +153,11 @@ PARK_B = "vgb g_b 0 {vdd}\nvrb r_b 0 {vdd}\nvgbb gbb 0 0\n"
 def comparator_deck(head, flat):
     node = difference_node(flat)
     return f"""* jitter: comparator noise at the trip point, ramp a held at vref with its switch open
-{head}{BIAS}{PARK_B}vga g_a 0 {{vdd}}
+{head}{BENCH}{PARK_B}vga g_a 0 {{vdd}}
 vra r_a 0 0
 vgab gab 0 0
 vinp ramp_a 0 dc 0.4 ac 1
-{CORE}.control
+{MACRO}.control
 set num_threads=1
 ac dec 10 1e4 1e5
 let gain = mag({node})
@@ -142,14 +175,14 @@ wrdata comparator_noise.txt onoise_spectrum
 
 def current_deck(head):
     return f"""* jitter: noise of the current that charges ramp a, code 16, ramp held at mid ramp
-{head}{BIAS}{PARK_B}vga g_a 0 0
+{head}{BENCH}{PARK_B}vga g_a 0 0
 vra r_a 0 0
 vgab gab 0 {{vdd}}
 vsense ramp_a hold 0
 vhold hold 0 dc 0.2 ac 1
 hsense sensed 0 vsense 1
 rsensed sensed 0 1meg
-{CORE}.control
+{MACRO}.control
 set num_threads=1
 op
 let current = i(vsense)
@@ -164,23 +197,54 @@ wrdata current_noise.txt onoise_spectrum
 """
 
 
+def difference_deck(head):
+    return f"""* jitter: noise of the difference of the two branch currents, code 16, both ramps held at mid ramp
+{head}{BENCH}vga g_a 0 0
+vra r_a 0 0
+vgab gab 0 {{vdd}}
+vgb g_b 0 0
+vrb r_b 0 0
+vgbb gbb 0 {{vdd}}
+vsense_a ramp_a hold 0
+vsense_b ramp_b hold 0
+vhold hold 0 dc 0.2 ac 1
+hsense_a sensed_a 0 vsense_a 1
+hsense_b sensed_b 0 vsense_b 1
+rsensed_a sensed_a 0 1meg
+rsensed_b sensed_b 0 1meg
+{MACRO}.control
+set num_threads=1
+op
+let current_a = i(vsense_a)
+let current_b = i(vsense_b)
+echo "current_a = $&current_a"
+echo "current_b = $&current_b"
+noise v(sensed_a, sensed_b) vhold dec {POINTS_PER_DECADE} {F_LOW} {F_HIGH}
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata difference_noise.txt onoise_spectrum
+.endc
+.end
+"""
+
+
 def ramp_deck(head):
     return f"""* jitter: ramp slope, and reset noise on ramp b with its reset switch closed
-{head}{BIAS}vga g_a 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0)
+{head}{BENCH}vga g_a 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0)
 vgab gab 0 pwl(0 0 1n 0 1.05n {{vdd}})
 vra r_a 0 pwl(0 {{vdd}} 0.9n {{vdd}} 0.95n 0)
 vgb g_b 0 {{vdd}}
 vgbb gbb 0 0
 vrb r_b 0 dc {{vdd}} ac 1
-xcore vbp vbpc t0 t0 t0 t0 t4 vref g_a r_a g_b r_b gab gbb s r pd pdb vdd 0 wasrel_core
-.control
+{MACRO}.control
 set num_threads=1
 tran 10p 10n
-meas tran low when v(xcore.ramp_a)=0.15 rise=1
-meas tran high when v(xcore.ramp_a)=0.25 rise=1
+meas tran low when v(ramp_a)=0.15 rise=1
+meas tran high when v(ramp_a)=0.25 rise=1
 let slope = 0.1 / (high - low)
 echo "slope = $&slope"
-noise v(xcore.ramp_b) vrb dec {POINTS_PER_DECADE} {F_LOW} {F_HIGH}
+noise v(ramp_b) vrb dec {POINTS_PER_DECADE} {F_LOW} {F_HIGH}
 setplot noise1
 set wr_singlescale
 set wr_vecnames
@@ -223,14 +287,27 @@ def printed(output, name):
 def spectrum(path):
     try:
         waves = read_wrdata(path)
-        return signal(waves, "frequency"), signal(waves, "onoise_spectrum") ** 2
+        frequency, amplitude = signal(waves, "frequency"), signal(waves, "onoise_spectrum")
     except WaveError as error:
         raise JitterError(str(error)) from None
+    if np.any(amplitude < 0):
+        raise JitterError(f"{path}: a negative noise amplitude")
+    return frequency, amplitude ** 2
+
+
+def current_spectra(folder):
+    """Frequencies and the densities (A^2/Hz) of one branch's current and of the two branches' difference."""
+    frequency, single = spectrum(folder / "current_noise.txt")
+    difference_frequency, difference = spectrum(folder / "difference_noise.txt")
+    if not np.array_equal(frequency, difference_frequency):
+        raise JitterError("the current and difference spectra are not on the same frequencies")
+    return frequency, single, difference
 
 
 def noise_terms(folder, header, netlist, spiceinit):
     """The .noise runs of one netlist: comparator and reset noise (V rms), the ramp current's spectrum
-    (Hz, A^2/Hz), the ramp slope (V/s) and the ramp current (A)."""
+    (Hz, A^2/Hz), the spectrum of the difference of the two branch currents on the same frequencies
+    (A^2/Hz), the ramp slope (V/s) and the ramp current (A)."""
     folder.mkdir(parents=True, exist_ok=True)
     probe, flat = probe_core(Path(netlist).read_text())
     probe_path = folder / "core_probe.spice"
@@ -238,17 +315,22 @@ def noise_terms(folder, header, netlist, spiceinit):
     head = common(header, netlist, probe_path)
     comparator = run_deck(folder, "comparator", comparator_deck(head, flat), spiceinit)
     current = run_deck(folder, "current", current_deck(head), spiceinit)
+    difference = run_deck(folder, "difference", difference_deck(head), spiceinit)
     ramp = run_deck(folder, "ramp", ramp_deck(head), spiceinit)
 
     gain = printed(comparator, "gain")
     if not gain > 0:
         raise JitterError(f"comparator first-stage gain is {gain}")
-    frequency, current_density = spectrum(folder / "current_noise.txt")
+    for branch in ("current_a", "current_b"):
+        if not printed(difference, branch) > 0:
+            raise JitterError(f"{branch} in the difference run is not positive")
+    frequency, current_density, difference_density = current_spectra(folder)
     return {
         "comparator_v": math.sqrt(integrate(*spectrum(folder / "comparator_noise.txt"))) / gain,
         "reset_v": math.sqrt(integrate(*spectrum(folder / "reset_noise.txt"))),
         "frequency": frequency,
         "current_density": current_density,
+        "difference_density": difference_density,
         "slope": printed(ramp, "slope"),
         "current": printed(current, "current"),
     }
@@ -258,13 +340,17 @@ def estimate(folder, header, netlist, spiceinit):
     """Components and total of the period jitter for one netlist, in s."""
     terms = noise_terms(folder, header, netlist, spiceinit)
     comparator_v, reset_v, slope = terms["comparator_v"], terms["reset_v"], terms["slope"]
-    charge_c = math.sqrt(charge_variance(terms["frequency"], terms["current_density"]))
+    single = charge_variance(terms["frequency"], terms["current_density"])
+    own, common = split_charge(single, charge_variance(terms["frequency"], terms["difference_density"]))
+    own_c, common_c = math.sqrt(own), math.sqrt(common)
     ramp_current = terms["current"]
     return {
         "comparator": comparator_v / slope,
-        "current": charge_c / ramp_current,
+        "current": math.sqrt(single) / ramp_current,
+        "current_own": own_c / ramp_current,
+        "current_common": common_c / ramp_current,
         "reset": reset_v / slope,
-        "period": period_jitter(comparator_v, slope, charge_c, ramp_current, reset_v),
+        "period": period_jitter(comparator_v, slope, own_c, common_c, ramp_current, reset_v),
     }
 
 
@@ -293,9 +379,8 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     for suffix, figures in results.items():
-        if not suffix:
-            for part in ("comparator", "current", "reset"):
-                print(f"{part}_ps = {figures[part] * 1e12:.4g}")
+        for part in ("comparator", "current", "current_own", "current_common", "reset"):
+            print(f"{part}{suffix}_ps = {figures[part] * 1e12:.4g}")
         print(f"period_jitter{suffix}_ps = {figures['period'] * 1e12:.4g}")
     return 0
 

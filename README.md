@@ -54,7 +54,7 @@ runs/signoff_core_run.txt for signoff/wasrel_core.toml. Corners are tt (1.2 V, 2
 | wake, on clk (E) | at most 500 ns | 258.2 | 302.8 | 225.5 | met |
 | wake_min_pulse (E) | at least 40% | 45.41 | 41.69 | 48.90 | met, 1.7 points of margin at ss_cold |
 | startup, from vdd at 1.08 V (E) | at most 500 ns | 29.8 | 36.1 | 30.2 | met |
-| jitter, period (estimate from .noise) | at most 40 ps (stretch 20) | 19.87 (E), 22.29 (S) | | | met; stretch met on E |
+| jitter and jitter_schematic: period jitter, common current noise added linearly (estimate from .noise, from the jitter bench's `signoff sim` run at tt) | at most 40 ps (stretch 20) | 26.06 (E), 28.06 (S) | | | met; stretch missed |
 | model_agreement, worst of codes 0, 16 and 31 (M against E) | at most 1% | 0.17 | 0.15 | 0.16 | met |
 | logic_bench, failures over 1800 releases on 9 model clocks | 0 | 0 | | | met |
 | logic_reset, unknown en or ready | 0 | 0 | | | met |
@@ -87,8 +87,10 @@ doc/figures (make plots).
 The recorded run of signoff/wasrel.toml ends in SIGNOFF FAIL only because signoff/pending still held
 the row model_agreement when it ran, and signoff fails a pending row under which nothing fails; the
 run met it with 0.17%, and the row was then removed. signoff/pending holds no row of the specification. The stretch rows are printed by every run: the
-error after trim misses 1.5% at tt (1.52%) and ss_cold (1.73%), and the period jitter meets 20 ps
-on the extracted core.
+error after trim misses 1.5% at tt (1.52%) and ss_cold (1.73%). The period jitter met 20 ps on the
+extracted core in the recorded run (19.87 ps, with the two halves taken as independent), and misses
+it with the common current noise added linearly (26.06 ps in the jitter bench's
+`signoff sim signoff/wasrel.toml jitter --corner tt` run).
 
 ## Pins
 
@@ -166,7 +168,7 @@ half an hour, most of it in the 19 whole-oscillator runs of the osc bench.
 | mirror | deck at 1.08 V, the core charging ramp a through kit-cell phases and one more mirror branch held at the switch node's highest and mid-ramp voltages | top_v, mid_v, top_ua, mid_ua, top_ratio |
 | latch | deck, the latch from every node at 0 V with both comparator outputs high | closed_switches, released_resets |
 | trim | command wasrel.trim: a first guess from code 16, a walk to the bracketing codes, then 8 runs over supply and temperature, 250 ns each | trim_code, freq_error_pct, untrimmed_error_pct |
-| jitter | command wasrel.jitter, .noise on the configured and the schematic netlist | comparator_ps, current_ps, reset_ps, period_jitter_ps, period_jitter_schematic_ps |
+| jitter | command wasrel.jitter, .noise on the configured and the schematic netlist, including the difference of the two branch currents | comparator_ps, current_ps, current_own_ps, current_common_ps, reset_ps, period_jitter_ps, and the same with _schematic; the rows take period_jitter_ps and period_jitter_schematic_ps |
 | core (wasrel_core.toml) | deck, the drawn core alone, bias cells from their schematics, phases from kit cells, comparator outputs into a latch cell | charge_ratio for each ramp |
 | rules (wasrel_core.toml) | command wasrel.layout_rules on the core's GDS | see Layout rules |
 | model | command wasrel.model bench: block runs at the corner fit the model, then the whole oscillator at codes 0, 16 and 31, 250 ns each | freq_error_pct, model_mhz_codeN, transistor_mhz_codeN, duty_error_pct, wake_ns |
@@ -181,12 +183,39 @@ kit sg13g2_buf_1.
 
 The charge figure is the charge into the ramp capacitor in the 200 ps after the charge switch's
 gate crosses half the supply, over the mid-ramp current (the slope between 0.15 and 0.25 V) times
-200 ps, at the first closing after 450 ns, for each ramp. The jitter figures are estimates:
-ngspice has no periodic noise analysis, so each half period adds the comparator's input noise
-(integrated over 10 kHz to 100 GHz at the first stage's output, over its gain) over the ramp
-slope, the noise of the current that charges the ramp (with the pin loop and 0.2 pF on the pin)
-integrated over a half period, and the reset switch's kT/C. On the core the decks reach ramp_a,
-which is labelled in the drawn core, through a copy of the core with ramp_a as a port.
+200 ps, at the first closing after 450 ns, for each ramp.
+
+The jitter figures are estimates, because ngspice has no periodic noise analysis. Each half period
+has three terms:
+
+- the comparator's input noise (integrated over 10 kHz to 100 GHz at the first stage's output,
+  over its gain) over the ramp slope,
+- the noise of the current that charges the ramp (with the pin loop and 0.2 pF on the pin)
+  integrated over a half period,
+- the reset switch's kT/C over the ramp slope.
+
+The current's noise is split by a second .noise run on the difference of the two branch currents,
+both at code 16 with their ramps held at 0.2 V. With matched branches the difference carries twice
+the branch-own variance, and the rest of one branch's variance is common to both branches (the iref
+sink, MREF, MSER and the pin amplifier). The rows take period_jitter_ps and
+period_jitter_schematic_ps, in which the comparator, reset and branch-own terms of the two halves
+add in quadrature and the common term adds linearly. That is exact below 1/T and an upper bound
+above it. A common part below zero by more than 1e-6 of one branch's variance fails the bench.
+
+In the jitter bench's `signoff sim signoff/wasrel.toml jitter --corner tt` run the half-period
+terms and the period jitter were (ps rms):
+
+| Term | E | S |
+|---|---|---|
+| comparator | 3.482 | 7.768 |
+| current, one branch | 13.51 | 13.62 |
+| current, branch-own | 6.366 | 6.355 |
+| current, common | 11.92 | 12.05 |
+| reset | 1.624 | 1.616 |
+| period jitter | 26.06 | 28.06 |
+
+On the core the decks reach ramp_a and ramp_b, which are labelled in the drawn core, through a copy
+of the core with both ramps as ports.
 
 ## Model
 
