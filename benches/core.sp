@@ -27,7 +27,7 @@ Vt0 t0_src 0 0
 Rt0 t0_src t0 1k
 
 * BIAS
-Xbias iref vg vbp vbpc pd pdb vdd 0 wasrel_bias
+Xbias iref vg vbp vbpc pd pdb hold holdb vdd 0 wasrel_bias
 Xamp iref vref vg pd pdb vdd 0 wasrel_pinamp
 
 * PHASES
@@ -52,7 +52,7 @@ XIgbb gbb g_b vdd_bench 0 sg13g2_inv_2
 
 * CORE
 * The comparator outputs drive a latch cell's inputs; its own phase outputs are left unloaded.
-Xcore vbp vbpc t0 t0 t0 t0 t4 vref g_a r_a g_b r_b gab gbb s r pd pdb vdd 0 wasrel_core
+Xcore vbp vbpc t0 t0 t0 t0 t4 vref g_a r_a g_b r_b gab gbb s r pd holdb vdd 0 wasrel_core
 Xload s r pd q_load ga_load ra_load gb_load rb_load gab_load gbb_load vdd 0 wasrel_latch
 
 .csparam vhalf={vdd/2}

@@ -10,6 +10,8 @@ C {opin.sym} -200 -620 0 1 {name=PVBP lab=vbp}
 C {opin.sym} 680 -420 0 0 {name=PVBPC lab=vbpc}
 C {ipin.sym} 680 -480 0 0 {name=PPD lab=pd}
 C {opin.sym} 900 -420 0 0 {name=PPDB lab=pdb}
+C {opin.sym} 1600 -580 0 0 {name=PHOLD lab=hold}
+C {opin.sym} 1760 -400 0 0 {name=PHOLDB lab=holdb}
 C {iopin.sym} -200 -600 0 1 {name=PVDD lab=vdd}
 C {iopin.sym} -200 -200 0 1 {name=PVSS lab=vss}
 N -200 -600 0 -600 {}
@@ -129,3 +131,48 @@ T {replica branch: a copy of iref into MCB, a PMOS diode of one unit at 1u/1u, s
 T {in power-down vbpc is held at vss and MCB's source is opened, so the reference branch restarts as a plain diode} 460 -640 0 0 0.2 0.2 {}
 T {pin clamp: the SoC's sink draws from vss in power-down} 120 -240 0 0 0.2 0.2 {}
 T {estimated wire loads} 1000 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -540 0 0 {name=MTI l=1u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 -540 0 0 {name=LGMTI lab=vbp}
+C {lab_pin.sym} 1340 -570 2 0 {name=LSMTI lab=vdd}
+C {lab_pin.sym} 1340 -540 2 0 {name=LBMTI lab=vdd}
+N 1340 -510 1340 -400 {}
+N 1340 -400 1520 -400 {}
+C {lab_wire.sym} 1380 -400 0 0 {name=LTIN lab=tin}
+C {sg13g2_pr/cap_cmim.sym} 1340 -370 0 0 {name=CT model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
+C {lab_pin.sym} 1340 -340 0 0 {name=LBCT lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 -370 0 0 {name=MTR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1400 -370 0 0 {name=LGMTR lab=pd}
+C {lab_pin.sym} 1440 -370 2 0 {name=LBMTR lab=vss}
+C {lab_pin.sym} 1440 -340 2 0 {name=LSMTR lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -480 0 0 {name=MTF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1400 -480 0 0 {name=LGMTF lab=hold}
+C {lab_pin.sym} 1440 -510 2 0 {name=LSMTF lab=vdd}
+C {lab_pin.sym} 1440 -480 2 0 {name=LBMTF lab=vdd}
+N 1440 -450 1440 -400 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -480 0 0 {name=MH1P l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -320 0 0 {name=MH1N l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1520 -480 1520 -320 {}
+N 1560 -450 1560 -350 {}
+N 1560 -400 1640 -400 {}
+N 1600 -580 1600 -400 {}
+C {lab_pin.sym} 1560 -510 2 0 {name=LSMH1P lab=vdd}
+C {lab_pin.sym} 1560 -480 2 0 {name=LBMH1P lab=vdd}
+C {lab_pin.sym} 1560 -290 2 0 {name=LSMH1N lab=vss}
+C {lab_pin.sym} 1560 -320 2 0 {name=LBMH1N lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -480 0 0 {name=MH2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 -320 0 0 {name=MH2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1640 -480 1640 -320 {}
+N 1680 -450 1680 -350 {}
+N 1680 -400 1760 -400 {}
+C {lab_pin.sym} 1680 -510 2 0 {name=LSMH2P lab=vdd}
+C {lab_pin.sym} 1680 -480 2 0 {name=LBMH2P lab=vdd}
+C {lab_pin.sym} 1680 -290 2 0 {name=LSMH2N lab=vss}
+C {lab_pin.sym} 1680 -320 2 0 {name=LBMH2N lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1850 -400 0 0 {name=CWHOLD model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1850 -430 0 0 {name=LTCWHOLD lab=hold}
+C {lab_pin.sym} 1850 -370 0 0 {name=LBCWHOLD lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1950 -400 0 0 {name=CWHOLDB model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1950 -430 0 0 {name=LTCWHOLDB lab=holdb}
+C {lab_pin.sym} 1950 -370 0 0 {name=LBCWHOLDB lab=vss}
+T {start hold: 1 uA from vbp fills CT, so the ramps and comparators are released about 70 ns after the mirror current has started} 1300 -660 0 0 0.2 0.2 {}
+T {MTF snaps tin to vdd once hold falls, so the slow ramp crosses the first inverter only once} 1300 -630 0 0 0.2 0.2 {}

@@ -4,124 +4,109 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} 420 -370 0 1 {name=PINP lab=inp}
-C {ipin.sym} -20 -370 0 0 {name=PINM lab=inm}
-C {opin.sym} 1000 -330 0 0 {name=POUT lab=out}
-C {ipin.sym} 120 -460 0 0 {name=PVBP lab=vbp}
-C {ipin.sym} -500 -600 0 0 {name=PPD lab=pd}
-C {ipin.sym} -500 -580 0 0 {name=PPDB lab=pdb}
-C {iopin.sym} -350 -520 0 1 {name=PVDD lab=vdd}
-C {iopin.sym} -350 -80 0 1 {name=PVSS lab=vss}
-N -350 -520 -200 -520 {}
-N -200 -520 200 -520 {}
-N 200 -520 560 -520 {}
-N 560 -520 780 -520 {}
-N 780 -520 920 -520 {}
-N -350 -80 -200 -80 {}
-N -200 -80 60 -80 {}
-N 60 -80 340 -80 {}
-N 340 -80 560 -80 {}
-N 560 -80 780 -80 {}
-N 780 -80 920 -80 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 -460 0 0 {name=MT l=0.5u w=24u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 160 -460 120 -460 {}
-N 200 -520 200 -490 {}
-N 200 -430 200 -400 {}
-N 60 -400 90 -400 {}
-N 90 -400 200 -400 {}
-N 200 -400 310 -400 {}
-N 310 -400 340 -400 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 -370 0 0 {name=M2 l=0.25u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 -370 0 1 {name=M1 l=0.25u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 20 -370 -20 -370 {}
-N 380 -370 420 -370 {}
-N 60 -370 90 -370 {}
-N 90 -370 90 -400 {}
-N 340 -370 310 -370 {}
-N 310 -370 310 -400 {}
-C {sg13g2_pr/rhigh.sym} 60 -220 0 0 {name=R2 w=0.5e-6 l=9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} 340 -220 0 0 {name=R1 w=0.5e-6 l=9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-N 60 -340 60 -280 {}
-N 60 -280 60 -250 {}
-N 60 -190 60 -80 {}
-N 340 -340 340 -280 {}
-N 340 -280 340 -250 {}
-N 340 -190 340 -80 {}
-C {lab_wire.sym} 60 -280 0 0 {name=LD2 lab=d2}
-C {lab_wire.sym} 340 -280 0 0 {name=LD1 lab=d1}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 -200 0 1 {name=M7 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -180 -460 0 1 {name=M8 l=0.26u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 60 -280 -120 -280 {}
-N -120 -280 -120 -200 {}
-N -120 -200 -160 -200 {}
-N -200 -170 -200 -80 {}
-N -200 -520 -200 -490 {}
-N -200 -430 -200 -330 {}
-N -200 -330 -200 -230 {}
-N -160 -460 -120 -460 {}
-N -120 -460 -120 -330 {}
-N -120 -330 -200 -330 {}
-N -120 -460 -120 -505 {}
-N -120 -505 500 -505 {}
-N 500 -505 500 -460 {}
-N 500 -460 520 -460 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -320 -380 0 0 {name=MC2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -300 -350 -300 -330 {}
-N -300 -330 -200 -330 {}
-C {lab_pin.sym} -300 -410 2 0 {name=LSMC2 lab=vdd}
-C {lab_pin.sym} -340 -380 0 0 {name=LGMC2 lab=pdb}
-C {lab_pin.sym} -300 -380 2 0 {name=LBMC2 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 -460 0 0 {name=M6 l=0.26u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 -200 0 0 {name=M5 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 340 -280 480 -280 {}
-N 480 -280 480 -200 {}
-N 480 -200 520 -200 {}
-N 560 -520 560 -490 {}
-N 560 -170 560 -80 {}
-N 560 -430 560 -330 {}
-N 560 -330 560 -230 {}
-C {lab_wire.sym} 560 -330 0 0 {name=LX lab=x}
-C {lab_pin.sym} -200 -200 0 0 {name=LBM7 lab=vss}
-C {lab_pin.sym} -200 -460 0 0 {name=LBM8 lab=vdd}
-C {lab_pin.sym} 560 -460 2 0 {name=LBM6 lab=vdd}
-C {lab_pin.sym} 560 -200 2 0 {name=LBM5 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -280 0 0 {name=MC1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 560 -330 640 -330 {}
-N 640 -330 640 -310 {}
-C {lab_pin.sym} 600 -280 0 0 {name=LGMC1 lab=pd}
-C {lab_pin.sym} 640 -250 2 0 {name=LSMC1 lab=vss}
-C {lab_pin.sym} 640 -280 2 0 {name=LBMC1 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 -420 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 -240 0 0 {name=MI1N l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 640 -330 720 -330 {}
-N 740 -420 720 -420 {}
-N 720 -420 720 -330 {}
-N 720 -330 720 -240 {}
-N 720 -240 740 -240 {}
-N 780 -520 780 -450 {}
-N 780 -210 780 -80 {}
-N 780 -390 780 -330 {}
-N 780 -330 780 -270 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -420 0 0 {name=MI2P l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -240 0 0 {name=MI2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 780 -330 860 -330 {}
-N 880 -420 860 -420 {}
-N 860 -420 860 -330 {}
-N 860 -330 860 -240 {}
-N 860 -240 880 -240 {}
-N 920 -520 920 -450 {}
-N 920 -210 920 -80 {}
-N 920 -390 920 -330 {}
-N 920 -330 920 -270 {}
-N 920 -330 1000 -330 {}
-C {lab_pin.sym} 780 -420 2 0 {name=LBI1P lab=vdd}
-C {lab_pin.sym} 780 -240 2 0 {name=LBI1N lab=vss}
-C {lab_pin.sym} 920 -420 2 0 {name=LBI2P lab=vdd}
-C {lab_pin.sym} 920 -240 2 0 {name=LBI2N lab=vss}
-C {lab_pin.sym} 200 -460 2 0 {name=LBMT lab=vdd}
-T {tail from vbp, about 48 uA} 220 -470 0 0 0.2 0.2 {}
-T {pair 10u/0.25u with resistor loads: no mirror pole in the first stage} 100 -330 0 0 0.2 0.2 {}
-T {rhigh 9u, about 29 kOhm: first-stage gain near 6, both outputs at vss in power-down} 100 -160 0 0 0.2 0.2 {}
-T {second stage: x rises when inp passes inm} 580 -140 0 0 0.2 0.2 {}
-T {first inverter trips low (NMOS 2u against PMOS 1u), so it answers before x has swung half way} 700 -180 0 0 0.2 0.2 {}
-T {clamps hold x low and m high in power-down, the not-fired levels} -330 -320 0 0 0.2 0.2 {}
+C {ipin.sym} 420 -630 0 1 {name=PINP lab=inp}
+C {ipin.sym} -20 -630 0 0 {name=PINM lab=inm}
+C {opin.sym} 1360 -460 0 0 {name=POUT lab=out}
+C {ipin.sym} 100 -740 0 0 {name=PVBP lab=vbp}
+C {ipin.sym} 380 -560 0 0 {name=PHOLDB lab=holdb}
+C {iopin.sym} -120 -800 0 1 {name=PVDD lab=vdd}
+C {iopin.sym} -120 -80 0 1 {name=PVSS lab=vss}
+N -120 -800 1280 -800 {}
+N -120 -80 1280 -80 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 -740 0 0 {name=MT l=1u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 100 -740 160 -740 {}
+N 200 -800 200 -770 {}
+N 200 -710 200 -660 {}
+N 60 -660 340 -660 {}
+C {lab_pin.sym} 200 -740 2 0 {name=LBMT lab=vdd}
+C {lab_wire.sym} 200 -680 0 0 {name=LTAIL lab=tail}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 -630 0 0 {name=M2 l=0.25u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -630 0 1 {name=M1 l=0.25u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -20 -630 20 -630 {}
+N 380 -630 420 -630 {}
+C {lab_pin.sym} 60 -630 2 0 {name=LBM2 lab=tail}
+C {lab_pin.sym} 340 -630 0 0 {name=LBM1 lab=tail}
+N 60 -600 60 -500 {}
+N 340 -600 340 -500 {}
+C {lab_wire.sym} 60 -540 0 0 {name=LD2 lab=d2}
+C {lab_wire.sym} 340 -540 0 0 {name=LD1 lab=d1}
+C {sg13g2_pr/rppd.sym} 60 -470 0 0 {name=R2 w=0.5e-6 l=25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 340 -470 0 0 {name=R1 w=0.5e-6 l=25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 60 -440 60 -80 {}
+N 340 -440 340 -80 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -740 0 0 {name=MT2 l=1u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -740 0 0 {name=LGMT2 lab=vbp}
+N 760 -800 760 -770 {}
+N 760 -710 760 -660 {}
+N 620 -660 900 -660 {}
+C {lab_pin.sym} 760 -740 2 0 {name=LBMT2 lab=vdd}
+C {lab_wire.sym} 760 -680 0 0 {name=LTAIL2 lab=tail2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -630 0 0 {name=M3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 -630 0 1 {name=M4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -630 0 0 {name=LGM3 lab=d2}
+C {lab_pin.sym} 940 -630 2 0 {name=LGM4 lab=d1}
+C {lab_pin.sym} 620 -630 2 0 {name=LBM3 lab=tail2}
+C {lab_pin.sym} 900 -630 0 0 {name=LBM4 lab=tail2}
+N 620 -600 620 -430 {}
+N 900 -600 900 -430 {}
+C {lab_wire.sym} 620 -540 0 0 {name=LE1 lab=e1}
+C {lab_wire.sym} 900 -540 0 0 {name=LE2 lab=e2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -400 0 0 {name=MN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 -400 0 1 {name=MN4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 580 -400 580 -460 {}
+N 580 -460 620 -460 {}
+N 940 -400 940 -460 {}
+N 940 -460 900 -460 {}
+C {lab_pin.sym} 620 -400 2 0 {name=LBMN3 lab=vss}
+C {lab_pin.sym} 900 -400 0 0 {name=LBMN4 lab=vss}
+N 620 -370 620 -80 {}
+N 900 -370 900 -80 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -400 0 1 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 540 -400 580 -400 {}
+C {lab_pin.sym} 500 -400 0 0 {name=LBM7 lab=vss}
+N 500 -370 500 -80 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -520 0 1 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 500 -800 500 -550 {}
+N 500 -490 500 -430 {}
+N 540 -520 540 -490 {}
+N 540 -490 500 -490 {}
+C {lab_pin.sym} 500 -520 0 0 {name=LBM8 lab=vdd}
+C {lab_wire.sym} 500 -460 0 0 {name=LM lab=m}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -520 0 0 {name=MC2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 380 -560 400 -560 {}
+N 400 -560 400 -520 {}
+N 440 -800 440 -550 {}
+N 440 -490 500 -490 {}
+C {lab_pin.sym} 440 -520 2 0 {name=LBMC2 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -400 0 0 {name=M5 l=0.13u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 940 -400 1060 -400 {}
+C {lab_pin.sym} 1100 -400 2 0 {name=LBM5 lab=vss}
+N 1100 -370 1100 -80 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -520 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 -520 0 0 {name=LGM6 lab=m}
+C {lab_pin.sym} 1100 -520 2 0 {name=LBM6 lab=vdd}
+N 1100 -800 1100 -550 {}
+N 1100 -490 1100 -430 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -600 0 0 {name=MC1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1140 -600 0 0 {name=LGMC1 lab=holdb}
+C {lab_pin.sym} 1180 -600 2 0 {name=LBMC1 lab=vdd}
+N 1180 -800 1180 -630 {}
+N 1180 -570 1180 -460 {}
+N 1100 -460 1240 -460 {}
+C {lab_wire.sym} 1140 -460 0 0 {name=LX lab=x}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -520 0 0 {name=MI1P l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -400 0 0 {name=MI1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1240 -520 1240 -400 {}
+N 1280 -800 1280 -550 {}
+N 1280 -490 1280 -430 {}
+N 1280 -370 1280 -80 {}
+N 1280 -460 1360 -460 {}
+C {lab_pin.sym} 1280 -520 2 0 {name=LBI1P lab=vdd}
+C {lab_pin.sym} 1280 -400 2 0 {name=LBI1N lab=vss}
+T {tail 4 x MREF at its length, 40 uA} 220 -760 0 0 0.2 0.2 {}
+T {pair 40u/0.25u in its own well: 0.49 V of Vsg at ss_cold leaves the tail saturated} 100 -590 0 0 0.2 0.2 {}
+T {rppd 25u, about 13 kOhm: d1 and d2 near 0.26 V, gain near 6} 100 -420 0 0 0.2 0.2 {}
+T {second tail 20 uA, pair on d1 and d2} 780 -760 0 0 0.2 0.2 {}
+T {x is held high by 1 x e1 and pulled down by 3 x e2} 960 -340 0 0 0.2 0.2 {}
+T {x falls at the decision; the weak NMOS lets out rise one PMOS threshold below vdd, which does not follow vdd} 960 -300 0 0 0.2 0.2 {}
+T {holdb low holds x and m high, the not-fired levels} 200 -200 0 0 0.2 0.2 {}

@@ -23,7 +23,7 @@ N -80 -100 80 -100 {}
 N 80 -100 220 -100 {}
 N 220 -100 350 -100 {}
 N 350 -100 450 -100 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -520 -540 0 0 {name=MAB l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -520 -540 0 0 {name=MAB l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -500 -600 -500 -570 {}
 N -500 -510 -500 -490 {}
 N -500 -490 -500 -430 {}
@@ -46,20 +46,20 @@ N -100 -490 -100 -540 {}
 N -100 -540 -40 -540 {}
 C {lab_pin.sym} -440 -540 0 0 {name=LGMABU lab=pdb}
 C {lab_pin.sym} -400 -540 2 0 {name=LBMABU lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -540 0 0 {name=MAT l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -540 0 0 {name=MAT l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 0 -600 0 -570 {}
 N 0 -510 0 -470 {}
 N -80 -470 0 -470 {}
 N 0 -470 80 -470 {}
 N -80 -470 -80 -450 {}
 N 80 -470 80 -450 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -420 0 0 {name=MA1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -420 0 1 {name=MA2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -420 0 0 {name=MA1 l=0.5u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -420 0 1 {name=MA2 l=0.5u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -120 -420 -180 -420 {}
 N 120 -420 200 -420 {}
 C {lab_pin.sym} 0 -540 2 0 {name=LBMAT lab=vdd}
-C {lab_pin.sym} -80 -420 2 0 {name=LBMA1 lab=vdd}
-C {lab_pin.sym} 80 -420 0 0 {name=LBMA2 lab=vdd}
+C {lab_pin.sym} -80 -420 2 0 {name=LBMA1 lab=tail}
+C {lab_pin.sym} 80 -420 0 0 {name=LBMA2 lab=tail}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 -250 0 0 {name=MA3 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -250 0 1 {name=MA5 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -80 -390 -80 -320 {}
@@ -111,7 +111,8 @@ N 450 -340 450 -100 {}
 C {lab_pin.sym} 410 -370 0 0 {name=LGMVGC lab=pd}
 C {lab_pin.sym} 450 -370 2 0 {name=LBMVGC lab=vss}
 T {bias from rhigh 50u: does not depend on iref, so the loop has no zero-current state} -620 -660 0 0 0.2 0.2 {}
-T {tail four times the bias; pair 8u/0.5u keeps the tail in saturation at ss_cold with the inputs at 0.4 V} -60 -650 0 0 0.2 0.2 {}
+T {tail and its diode at half the old density; pair 24u/0.5u in its own well, so the tail keeps about 55 mV of saturation margin at ss, 1.08 V} -60 -650 0 0 0.2 0.2 {}
+C {lab_wire.sym} 0 -470 0 0 {name=LTAIL lab=tail}
 T {symmetrical OTA: the pin side drives the pull-up, the vref side the pull-down} -300 -160 0 0 0.2 0.2 {}
 T {0.6 pF output pole: 58 to 74 degrees of phase margin with 0.2 pF on the pin} 300 -300 0 0 0.2 0.2 {}
 T {clamps vg in power-down, so MSER is off} 480 -320 0 0 0.2 0.2 {}

@@ -1,6 +1,6 @@
 * wasrel_core: mirror output branches, timing stage and both comparators
 
-.subckt wasrel_core vbp vbpc t0 t1 t2 t3 t4 vref g_a r_a g_b r_b gab gbb s r pd pdb vdd vss
+.subckt wasrel_core vbp vbpc t0 t1 t2 t3 t4 vref g_a r_a g_b r_b gab gbb s r pd holdb vdd vss
 
 * MIRROR OUTPUT BRANCHES
 * One branch a ramp, both on the same trim code; they sit interleaved in the drawn core.
@@ -12,8 +12,9 @@ xmirror_b vbp vbpc t0 t1 t2 t3 t4 ib pd vdd vss wasrel_mirror
 xtiming ia ib ramp_a ramp_b g_a r_a g_b r_b gab gbb vss wasrel_timing
 
 * COMPARATORS
-* Ramp a resets the latch and ramp b sets it, so ramp b charges first after power-down.
-xcomp_a ramp_a vref r vbp pd pdb vdd vss wasrel_comp
-xcomp_b ramp_b vref s vbp pd pdb vdd vss wasrel_comp
+* Ramp a resets the latch and ramp b sets it, so ramp b charges first after power-down. holdb keeps both
+* at not-fired until the bias has settled.
+xcomp_a ramp_a vref r vbp holdb vdd vss wasrel_comp
+xcomp_b ramp_b vref s vbp holdb vdd vss wasrel_comp
 
 .ends wasrel_core

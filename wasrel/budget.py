@@ -68,7 +68,7 @@ rleak iref 0 10meg
 vref vref 0 0.4
 vdd vdd 0 {vdd}
 vpd pd 0 0
-xbias iref vg vbp vbpc pd pdb vdd 0 wasrel_bias
+xbias iref vg vbp vbpc pd pdb hold holdb vdd 0 wasrel_bias
 xamp iref vref vg pd pdb vdd 0 wasrel_pinamp
 vt4 t4 0 {vdd}
 vt0 t0 0 0

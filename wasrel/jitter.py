@@ -123,9 +123,9 @@ def difference_node(flat):
 
 # INSTANCES
 # Every deck places the bias, the pin amplifier and the core through these lines alone.
-MACRO = """xbias iref vg vbp vbpc pd pdb vdd 0 wasrel_bias
+MACRO = """xbias iref vg vbp vbpc pd pdb hold holdb vdd 0 wasrel_bias
 xpinamp iref vref vg pd pdb vdd 0 wasrel_pinamp
-xcore vbp vbpc t0 t0 t0 t0 t4 vref g_a r_a g_b r_b gab gbb s r pd pdb vdd 0 ramp_a ramp_b wasrel_core_probe
+xcore vbp vbpc t0 t0 t0 t0 t4 vref g_a r_a g_b r_b gab gbb s r pd holdb vdd 0 ramp_a ramp_b wasrel_core_probe
 """
 
 BENCH = f"""

@@ -245,13 +245,13 @@ rleak iref 0 10meg
 vvref vref_src 0 0.4
 rvref vref_src vref 1k
 xcvref vref 0 cap_cmim w=26u l=26u
-xbias iref vg vbp vbpc pd pdb vdd 0 wasrel_bias
+xbias iref vg vbp vbpc pd pdb hold holdb vdd 0 wasrel_bias
 xpinamp iref vref vg pd pdb vdd 0 wasrel_pinamp
 """
 
 
-HELD_CORE = "xcore vbp vbpc t0 t1 t2 t3 t4 vref g_a r_a g_b r_b gab gbb s r pd pdb vdd 0 ramp_a ramp_b wasrel_core_probe\n"
-FREE_CORE = "xcore vbp vbpc t0 t1 t2 t3 t4 vref g_a r_a g_b r_b gab gbb s r pd pdb vdd 0 wasrel_core\n"
+HELD_CORE = "xcore vbp vbpc t0 t1 t2 t3 t4 vref g_a r_a g_b r_b gab gbb s r pd holdb vdd 0 ramp_a ramp_b wasrel_core_probe\n"
+FREE_CORE = "xcore vbp vbpc t0 t1 t2 t3 t4 vref g_a r_a g_b r_b gab gbb s r pd holdb vdd 0 wasrel_core\n"
 
 # both switches closed and both resets open, each ramp held through its own sense source
 HELD_RAMPS = """vga g_a 0 0

@@ -2,16 +2,20 @@ wasrel_comp block bench
 
 * The comparator is simulated alone from its schematic; the drawn one is judged inside the core.
 .include $ROOT/build/netlist/wasrel_comp.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES
 * The cell has its own supply source so that its current is measured alone.
 Vdd vdd 0 {vdd}
 Vbench vdda 0 {vdd}
 
-* POWER-DOWN
-* Asserted for 40 ns, then released with 50 ps edges while inp is held at 0 V.
-Vpd pd 0 pwl(0 {vdd} 40n {vdd} 40.05n 0)
+* POWER-DOWN AND HOLD
+* pd is released at 40 ns with inp held at 0 V. holdb follows 100 ns later through a kit buffer, as the
+* bias cell's start hold does once the mirror current has settled.
 Vpdb pdb 0 pwl(0 0 40n 0 40.05n {vdd})
+Vhold hold_src 0 pwl(0 0 140n 0 140.05n {vdd})
+Rhold hold_src hold_in 1k
+XBhold holdb hold_in vdda 0 sg13g2_buf_1
 
 * MIRROR BIAS
 * Diode of the current mirror, 10 uA once released, pulled to vdd in power-down. The 1.2 pF stands
@@ -27,15 +31,16 @@ Rref ref inm 1k
 Cref inm 0 2p
 
 * RAMP
-* Held in reset until 170 ns, then three cycles of an 11 ns ramp and a 3 ns reset.
+* Held in reset until 170 ns, then three cycles of a 12 ns ramp and a 3 ns reset. The capacitor is the
+* core's ramp capacitor; the ramp crosses vref about 10.5 ns into each cycle.
 Iramp vdda inp 38u
-XCramp inp 0 cap_cmim w=24u l=24u
+XCramp inp 0 cap_cmim w=22.9u l=22.9u
 XCwire inp 0 cparasitic C=10f
 XMreset inp rst 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
-Vrst rst 0 pulse({vdd} 0 170n 50p 50p 10.95n 14n)
+Vrst rst 0 pulse({vdd} 0 170n 50p 50p 11.95n 15n)
 
 * CELL
-Xdut inp inm out vbp pd pdb vdd 0 wasrel_comp
+Xdut inp inm out vbp holdb vdd 0 wasrel_comp
 
 * LATCH INPUT LOAD
 XMlatn 0 out 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
@@ -47,7 +52,7 @@ XCout out 0 cparasitic C=3f
 
 .control
 set num_threads=1
-tran 20p 215n
+tran 20p 216n
 
 * Every figure starts from a sentinel, so that a failed measurement is reported and never printed.
 let t_cross = -1
@@ -57,11 +62,11 @@ let t_clear = -1
 let i_cycle = 1
 let i_pd = 1
 let v_wake = -1
-meas tran t_cross when v(inp)=v(inm) td=198n rise=1
-meas tran t_fire when v(out)=$&half td=198n rise=1
-meas tran t_reset when v(rst)=$&half td=198n rise=1
-meas tran t_clear when v(out)=$&half td=198n fall=1
-meas tran i_cycle avg i(Vdd) from=198n to=212n
+meas tran t_cross when v(inp)=v(inm) td=200n rise=1
+meas tran t_fire when v(out)=$&half td=200n rise=1
+meas tran t_reset when v(rst)=$&half td=200n rise=1
+meas tran t_clear when v(out)=$&half td=200n fall=1
+meas tran i_cycle avg i(Vdd) from=200n to=215n
 meas tran i_pd avg i(Vdd) from=20n to=40n
 meas tran v_wake max v(out) from=40n to=170n
 

@@ -20,7 +20,7 @@ Vpd pd_src 0 pwl(0 {vlow} 20n {vlow} 20.05n 0)
 Rpd pd_src pd 1k
 
 * BIAS
-Xbias iref vg vbp vbpc pd pdb vdd 0 wasrel_bias
+Xbias iref vg vbp vbpc pd pdb hold holdb vdd 0 wasrel_bias
 Xamp iref vref vg pd pdb vdd 0 wasrel_pinamp
 
 * TRIM CODE 16
@@ -49,7 +49,7 @@ XBgn gab gn_in vdd_bench 0 sg13g2_buf_2
 XBgb g_b b_in vdd_bench 0 sg13g2_buf_2
 XBrb r_b b_in vdd_bench 0 sg13g2_buf_2
 XBgbb gbb bn_in vdd_bench 0 sg13g2_buf_2
-Xcore vbp vbpc t0 t0 t0 t0 t4 vref g_a r_a g_b r_b gab gbb s r pd pdb vdd 0 wasrel_core
+Xcore vbp vbpc t0 t0 t0 t0 t4 vref g_a r_a g_b r_b gab gbb s r pd holdb vdd 0 wasrel_core
 XMload_s 0 s 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
 XMload_r 0 r 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
 

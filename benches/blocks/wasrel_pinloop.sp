@@ -24,7 +24,7 @@ Rpd pd_src pd 1k
 * LOOP
 * The 0 V source between the pin and the amplifier's sense input breaks the loop for ac only. The sense
 * input is a gate, so the injected voltage sees no loading error.
-Xbias iref vg vbp vbpc pd pdb vdd 0 wasrel_bias
+Xbias iref vg vbp vbpc pd pdb hold holdb vdd 0 wasrel_bias
 Vinj iref sense dc 0 ac 1
 Xamp sense vref vg pd pdb vdd 0 wasrel_pinamp
 
@@ -34,7 +34,7 @@ Xamp sense vref vg pd pdb vdd 0 wasrel_pinamp
 Vt4 t4 0 {vdd}
 Vt0 t0 0 0
 Vhigh high 0 {vdd}
-Xcore vbp vbpc t0 t0 t0 t0 t4 vref high high high high 0 0 s r pd pdb vdd 0 wasrel_core
+Xcore vbp vbpc t0 t0 t0 t0 t4 vref high high high high 0 0 s r pd holdb vdd 0 wasrel_core
 XMload_s 0 s 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
 XMload_r 0 r 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
 
