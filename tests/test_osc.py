@@ -100,9 +100,43 @@ def test_powerup_counts_from_supply_good_and_the_held_cycles():
     assert figures["ready_high"] == 1
 
 
+def test_powerup_with_vref_late_counts_from_vref():
+    # The oscillator starts only after vref arrives at 1500 ns: 20 ns cycles from 1510 ns.
+    ramp, vdd, vref_on = 1000 * NS, 1.2, 1500 * NS
+    raw = clock_edges(1510 * NS, [24 * NS] + [20 * NS] * 30, 0.5)
+    clk = [edge for edge in raw if edge >= raw[2 * 9] - 1e-15]
+    waves = waves_for(raw, clk)
+    waves["v(ready)"] = np.full(waves["time"].size, 1.2)
+    figures = powerup.figures(waves, vdd, ramp, 1020 * NS, vref_on)
+    # The first cycle within 3% of 20 ns runs from 1534 to 1554 ns.
+    assert figures["start_ns"] == pytest.approx(54.0, rel=1e-6)
+    # Without vref_on the count would start at the supply, 600 ns earlier.
+    assert powerup.figures(waves, vdd, ramp, 1020 * NS)["start_ns"] == pytest.approx(654.0, rel=1e-6)
+
+
 def test_powerup_below_supply_good_fails():
     edges = clock_edges(60 * NS, [20 * NS] * 12, 0.5)
     waves = waves_for(edges, edges)
     waves["v(ready)"] = np.zeros(waves["time"].size)
     with pytest.raises(WaveError):
         powerup.figures(waves, 1.0, 1000 * NS, 1020 * NS)
+
+
+def test_wake_pulse_against_the_last_cycles():
+    # A short first high pulse (9 ns of a 20 ns period) after release, then settled 50% cycles.
+    edges = [60 * NS, 69 * NS] + clock_edges(80 * NS, [20 * NS] * 6, 0.5)
+    figures = osc.wake_figures(waves_for(edges, edges), 1.2, 20 * NS)
+    assert figures["min_pulse_pct"] == pytest.approx(45.0, rel=1e-3)
+
+
+def test_wake_reference_is_the_last_cycles_not_the_first():
+    # Long first cycles and a short settled period: a reference taken from the start would read low.
+    edges = clock_edges(60 * NS, [40 * NS, 30 * NS, 20 * NS, 20 * NS, 20 * NS], 0.5)
+    figures = osc.wake_figures(waves_for(edges, edges), 1.2, 20 * NS)
+    assert figures["min_pulse_pct"] == pytest.approx(50.0, rel=1e-3)
+
+
+def test_wake_needs_enough_cycles():
+    edges = clock_edges(60 * NS, [20 * NS] * 2, 0.5)
+    with pytest.raises(WaveError):
+        osc.wake_figures(waves_for(edges[:3], edges[:3]), 1.2, 20 * NS)

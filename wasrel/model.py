@@ -37,7 +37,7 @@ CODES = tuple(range(32))
 MEASURED_CODES = (0, 16, 31)     # codes of the transient block runs and of the whole-oscillator check
 COUNTED_CYCLES = 8               # the counter's CYCLES
 WAKE_EDGES = COUNTED_CYCLES + 1  # clk_raw periods from its first rising edge to the end of clk's first cycle
-SETTLE_FRACTION = 0.9            # the bias counts as on once the mirror current reaches this fraction
+SETTLE_FRACTION = 0.9            # the start hold must not end before the mirror current reaches this fraction
 SWEEP_STEP = 0.01                # V, ramp voltages of the current sweep
 SWEEP_TOP = 0.48
 TRIP_FROM, TRIP_TO, TRIP_STEP = 0.36, 0.44, 0.0002
@@ -125,8 +125,9 @@ def accumulated_jitter(cycles, period, slope, current, comparator_v, reset_v, no
 def wake_time(settle, half_b, period, edges=WAKE_EDGES):
     """Time from power-down release to the end of clk's first whole cycle (s).
 
-    The bias turns on, ramp b charges first and its comparator gives clk_raw's first rising edge; the
-    counter then lets clk through after COUNTED_CYCLES rising edges, on the next falling edge.
+    The bias turns on and the start hold ends (settle), ramp b charges first and its comparator gives
+    clk_raw's first rising edge; the counter then lets clk through after COUNTED_CYCLES rising edges, on
+    the next falling edge.
     """
     return settle + half_b + edges * period
 
@@ -147,7 +148,7 @@ class Parameters:
     delays: dict                   # code: {start_a, comp_a, latch_a, start_b, comp_b, latch_b, straight_a, ...}
     capacitance_a: float = math.nan
     capacitance_b: float = math.nan
-    settle: float = math.nan       # bias on, from power-down release
+    settle: float = math.nan       # start hold over, from power-down release
     noise: dict = field(default_factory=dict)
 
     def ramp_terms(self, side, code):
@@ -308,15 +309,15 @@ tran 10p {stop * 1e9:.3f}n
 
 
 def settle_deck(head, vdd, temp):
-    """Mirror current into held ramp a after power-down release at 5 ns."""
+    """Mirror current into held ramp a and the start hold after power-down release at 5 ns."""
     return f"""* model: bias settling from power-down release, code 16, {vdd:g} V, {temp:g} C
 {head}{bias_fixture(vdd, temp)}vpd pd 0 pwl(0 {vdd:g} 5n {vdd:g} 5.05n 0)
 {trim_sources(16, vdd)}{HELD_RAMPS.replace("{vdd}", f"{vdd:g}")}vhold hold 0 0.2
 {HELD_CORE}.control
 set num_threads=1
-save i(vsense_a)
+save i(vsense_a) v(hold)
 tran 50p 250n
-{WRITE}wrdata settle.txt i(vsense_a)
+{WRITE}wrdata settle.txt i(vsense_a) v(hold)
 .endc
 .end
 """
@@ -460,12 +461,18 @@ class Blocks:
                 terms[f"input_{side}"] = terms[f"top_{side}"] - parameters.ramp_between(side, code, EDGE_HIGH)
         if settle:
             run_deck(folder, "settle", settle_deck(self.head, vdd, temp), self.spiceinit)
-            time, current = waves(folder / "settle.txt", ["time", "i(vsense_a)"])
+            time, current, hold = waves(folder / "settle.txt", ["time", "i(vsense_a)", "v(hold)"])
             final = float(np.mean(current[time > time[-1] - 10e-9]))
             reached = crossings(time, current, SETTLE_FRACTION * final, True)
             if not final > 0 or reached.size == 0:
                 raise ModelError(f"{folder}: the mirror current never reaches {SETTLE_FRACTION:.0%} of {final:g} A")
-            parameters.settle = float(reached[0] - 5e-9)
+            released = crossings(time, hold, vdd / 2, False)
+            if released.size == 0:
+                raise ModelError(f"{folder}: the start hold never ends")
+            if released[0] < reached[0]:
+                raise ModelError(f"{folder}: the start hold ends at {released[0] * 1e9:.1f} ns, before the mirror "
+                                 f"current reaches {SETTLE_FRACTION:.0%} at {reached[0] * 1e9:.1f} ns")
+            parameters.settle = float(released[0] - 5e-9)
         return parameters
 
 
@@ -588,7 +595,7 @@ def report_lines(fitted):
               f"fastest clk_raw over the grid: {max(p.frequency(CODES[-1]) for p in fitted) / 1e6:.2f} MHz at code 31",
               f"duty error at code {code}, {own.vdd:.2f} V and {own.temp:.0f} C: {own.duty_error_pct(code):.3f} %",
               f"wake-up at code {code}, {own.vdd:.2f} V and {own.temp:.0f} C: {own.wake(code) * 1e9:.1f} ns "
-              f"(bias on after {own.settle * 1e9:.1f} ns)",
+              f"(start hold over after {own.settle * 1e9:.1f} ns)",
               f"accumulated jitter at code {code}, {own.vdd:.2f} V and {own.temp:.0f} C (ps rms, estimate from .noise):",
               "  " + "  ".join(f"{n}: {own.jitter(code, n) * 1e12:.1f}" for n in JITTER_CYCLES)]
     return lines

@@ -11,6 +11,7 @@ from wasrel.waves import WaveError, average, crossings, edges, read_wrdata, sign
 
 SETTLED_CYCLES = 8      # cycles averaged for the settled period, at the end of the run
 WAKE_TOLERANCE = 0.03   # a cycle within 3% of the settled period counts as woken
+WAKE_REFERENCE_CYCLES = 2   # the wake bench's settled period: its last whole cycles, 4 or more after the start
 
 
 def settled_period(rises):
@@ -109,10 +110,28 @@ def run_post(figure_function, default_wave, description, argv, extra_arguments=(
     return 0
 
 
+def wake_figures(waves, vdd, release, cycles=WAKE_REFERENCE_CYCLES):
+    """Narrowest clk_raw pulse after release, over the mean period of the run's last whole cycles."""
+    time = signal(waves, "time")
+    clk_raw = signal(waves, "v(clk_raw)")
+    rises = crossings(time, clk_raw, vdd / 2, True)
+    if rises.size < cycles + 1:
+        raise WaveError(f"{rises.size} rising edges on clk_raw, {cycles + 1} needed for the reference period")
+    period = float((rises[-1] - rises[-1 - cycles]) / cycles)
+    return {"min_pulse_pct": 100.0 * narrowest_pulse(time, clk_raw, vdd / 2, release) / period}
+
+
+RELEASE = ("--release", dict(type=float, default=20.025e-9, help="power-down release time in s"))
+
+
 def main(argv=None):
-    release = ("--release", dict(type=float, default=20.025e-9, help="power-down release time in s"))
     return run_post(lambda waves, vdd, args: figures(waves, vdd, args.release),
-                    "osc_wave.txt", "Clock figures of the osc bench.", argv, [release])
+                    "osc_wave.txt", "Clock figures of the osc bench.", argv, [RELEASE])
+
+
+def wake_main(argv=None):
+    return run_post(lambda waves, vdd, args: wake_figures(waves, vdd, args.release),
+                    "wake_wave.txt", "First clk_raw pulses of the wake bench.", argv, [RELEASE])
 
 
 if __name__ == "__main__":

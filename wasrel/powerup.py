@@ -10,7 +10,8 @@ from wasrel.waves import WaveError, crossings, signal
 SUPPLY_GOOD = 1.08   # start-up is counted from vdd reaching the bottom of its range
 
 
-def figures(waves, vdd, ramp, por_release):
+def figures(waves, vdd, ramp, por_release, vref_on=None):
+    """Start-up figures; start_ns counts from vdd reaching SUPPLY_GOOD, or from vref_on where vref is late."""
     time = signal(waves, "time")
     clk_raw = signal(waves, "v(clk_raw)")
     clk = signal(waves, "v(clk)")
@@ -18,7 +19,7 @@ def figures(waves, vdd, ramp, por_release):
 
     if vdd < SUPPLY_GOOD:
         raise WaveError(f"the supply ramps to {vdd} V and never reaches {SUPPLY_GOOD} V")
-    reference = ramp * SUPPLY_GOOD / vdd
+    reference = ramp * SUPPLY_GOOD / vdd if vref_on is None else max(vref_on, ramp * SUPPLY_GOOD / vdd)
     raw_rises = crossings(time, clk_raw, level, True)
     period = settled_period(raw_rises)
 
@@ -40,8 +41,9 @@ def main(argv=None):
     arguments = [
         ("--ramp", dict(type=float, default=1e-6, help="supply ramp time from 0 V to vdd, in s")),
         ("--por-release", dict(type=float, default=1.020025e-6, help="power-on reset release time in s")),
+        ("--vref-on", dict(type=float, default=None, help="time vref arrives, where it comes after the supply, in s")),
     ]
-    return run_post(lambda waves, vdd, args: figures(waves, vdd, args.ramp, args.por_release),
+    return run_post(lambda waves, vdd, args: figures(waves, vdd, args.ramp, args.por_release, args.vref_on),
                     "powerup_wave.txt", "Start-up figures of the powerup bench.", argv, arguments)
 
 

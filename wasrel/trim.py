@@ -1,7 +1,8 @@
 """Trim bench: pick the code at 27 C and 1.2 V for the corner, then hold it over supply and temperature.
 
-Runs as a signoff command bench. Each run is the whole oscillator, counter co-simulated, released from
-power-down at 5 ns and measured on clk_raw over its last whole cycles.
+Runs as a signoff command bench. Each run is the whole oscillator, counter co-simulated, started from
+its operating point with the bias settled and the start hold over, and measured on clk_raw over its
+last whole cycles.
 """
 
 import argparse
@@ -23,8 +24,8 @@ LOOP_DELAY_GUESS = 1.5e-9   # the drawn core's loop delay at tt, a starting poin
 PICK_VDD, PICK_TEMP = 1.2, 27.0
 SUPPLIES = (1.08, 1.2, 1.32)
 TEMPERATURES = (-40.0, 27.0, 105.0)
-RUN_NS = 250            # long enough for the bias to settle at every corner
-MEASURED_CYCLES = 4     # whole cycles at the end of each run
+RUN_NS = 200            # five cycles to settle and two to measure at 35 MHz
+MEASURED_CYCLES = 2     # whole cycles at the end of each run
 
 
 class TrimError(Exception):
@@ -133,10 +134,15 @@ def deck_text(header, netlist, root, code, vdd, temp, probes=("v(clk_raw)",)):
 
 vdd vdd_src 0 {vdd}
 rdd vdd_src vdd 0.5
-vpd pd_src 0 pwl(0 {vdd} 5n {vdd} 5.05n 0)
+vpd pd_src 0 0
 rpd pd_src pd 1k
-vpor por_src 0 0
+vpor por_src 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
 rpor por_src por 1k
+
+* START
+* The operating point is solved with the start hold's capacitor full and the latch's q low, so the bias
+* is settled and the loop starts at once; the first cycles settle the ramps and are not measured.
+.ic v(xdut.xbias.tin)={vdd} v(xdut.q)=0
 
 .control
 set num_threads=1
