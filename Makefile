@@ -144,7 +144,7 @@ clean:
 # DRAWN CORE
 layout: $(CORE_GDS) $(CORE_LVS)
 
-# Magic leaves nSD and EXTBlock out of rhigh resistors, so they are added to the GDS afterwards.
+# Magic leaves EXTBlock out of rppd resistors, so it is added to the GDS afterwards.
 $(CORE_GDS): layout/wasrel_core.tcl layout/resistor_layers.py $(VENV)/.done
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/wasrel_core.tcl < /dev/null > wasrel_core.log 2>&1

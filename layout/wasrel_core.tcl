@@ -22,28 +22,30 @@ set reset_nf          2
 set reset_l           0.13
 set ramp_cap_side     22.9    ;# XCRA, XCRB, square
 
-set comp_tail_w       24.0
-set comp_tail_nf      24
-set comp_tail_l       0.5
-set comp_pair_w       10.0    ;# M1, M2, drawn as 1 um fingers for the common centroid
-set comp_pair_nf      10
+set comp_tail_w       40.0    ;# MT
+set comp_tail_nf      20
+set comp_tail2_w      20.0    ;# MT2
+set comp_tail2_nf     10
+set comp_tail_l       1.0
+set comp_pair_w       40.0    ;# M1, M2, drawn as two-finger units in a common centroid
+set comp_pair_nf      20
 set comp_pair_l       0.25
-set comp_load_w       0.5     ;# R1, R2
-set comp_load_l       9.0
-set comp_gain_w       2.0     ;# M5, M7
-set comp_gain_l       0.26
-set comp_pullup_w     4.0     ;# M6, M8
-set comp_pullup_nf    2
-set comp_pullup_l     0.26
-set comp_inv1p_w      1.0
-set comp_inv1n_w      2.0
-set comp_inv1n_nf     2
-set comp_inv2p_w      4.0
-set comp_inv2p_nf     2
-set comp_inv2n_w      1.0
-set comp_inv_l        0.13
+set comp_load_w       0.5     ;# R1, R2, each drawn as two bars in series
+set comp_load_l       25.0
+set comp_gain_w       4.0     ;# M3, M4
+set comp_gain_nf      2
+set comp_gain_l       0.13
+set comp_diode_w      1.0     ;# MN3, MN4, M7 and each finger of M5
+set comp_sink_w       3.0     ;# M5
+set comp_sink_nf      3
+set comp_mirror_w     2.0     ;# M8, M6
+set comp_stage_l      0.13    ;# MN3, MN4, M5 to M8
 set comp_clamp_w      0.3     ;# MC1, MC2
 set comp_clamp_l      0.13
+set comp_inv_pw       3.0     ;# MI1P
+set comp_inv_pnf      2
+set comp_inv_nw       0.5     ;# MI1N
+set comp_inv_l        0.13
 
 # FLOORPLAN
 set axis 30.0
@@ -143,8 +145,8 @@ proc generate {key generator params} {
     return [dict get $generated $key]
 }
 
-proc place {definition name x y} {
-    getcell $definition child 0 0 parent [grid $x]um [grid $y]um
+proc place {definition name x y {orientation ""}} {
+    getcell $definition {*}$orientation child 0 0 parent [grid $x]um [grid $y]um
     identify $name
 }
 
@@ -515,244 +517,391 @@ proc lsd {u w l nf k} {
 }
 
 # COMPARATOR
-# The tail sits on top and the input pair in two rows under it, in its own well tied to the tail.
-# Below them the gain stage, clamps and inverters face each other across a channel of metal3
-# tracks, beside the two load resistors. Everything here lies under the ramp capacitor, whose
-# metal5 plate is vss.
-set channel_tracks {pd 4.8 x 5.32 d1 5.84 d2 6.36 y 6.88 out 7.40 m 7.92 pdb 8.44}
+# From the top: the tails MT and MT2 in two rows, in the n-well that also holds the output stage's PMOS
+# at the outer end; the input pair in two rows in a well of its own; the load resistors across the
+# bottom. The second pair, in its own well, and the NMOS row stand beside the pair at the outer edge.
+# Everything lies under the ramp capacitor, whose metal5 plate is vss. The plate's bottom and outer
+# edges move with its side, so the vss stacks that land on it stay near its top and inner edges.
+set comp_holdb_y 8.44
+set comp_vdd_y 23.45
+set comp_vbp_y 22.2
 
-proc channel {net} {
-    global channel_tracks
-    return [dict get $channel_tracks $net]
+# via1 and via2 stacked, with a metal2 pad long enough for its minimum area
+proc ldrop {u y} {
+    lvia via1 $u $y
+    lvia via2 $u $y
+    lvwire metal2 $u [expr {$y - 0.25}] [expr {$y + 0.25}]
 }
 
-# a gate brought out sideways to a via1 at u_stub, below (s) or above (n) its strap
-proc gate_stub {u_gate u_stub ygate below} {
-    if {$below} {
-        lrect metal1 [expr {$u_gate - 0.08}] [expr {$ygate - 0.08}] [expr {$u_stub + 0.15}] [expr {$ygate + 0.16}]
-        lrect metal1 [expr {$u_stub - 0.15}] $ygate [expr {$u_stub + 0.15}] [expr {$ygate + 0.48}]
-        lvia via1 $u_stub [expr {$ygate + 0.33}]
-        return [expr {$ygate + 0.33}]
-    }
-    lrect metal1 [expr {$u_gate - 0.08}] [expr {$ygate - 0.16}] [expr {$u_stub + 0.15}] [expr {$ygate + 0.08}]
-    lrect metal1 [expr {$u_stub - 0.15}] [expr {$ygate - 0.48}] [expr {$u_stub + 0.15}] $ygate
-    lvia via1 $u_stub [expr {$ygate - 0.33}]
-    return [expr {$ygate - 0.33}]
+# ABBA repeated over 2n units
+proc centroid_row {n} {
+    return [string range [string repeat ABBA $n] 0 [expr {2 * $n - 1}]]
 }
 
-# a metal2 pin from y up or down to its channel track
-proc pin {u y net {partner ""}} {
-    set ytrack [channel $net]
-    lvwire metal2 $u $y $ytrack
-    if {$partner eq ""} {
-        lvia via2 $u $ytrack
-    } else {
-        lhwire metal2 $u $partner $ytrack
-    }
+# a metal3 track over the given u
+proc ltrack {y us} {
+    lhwire metal3 [expr {[tcl::mathfunc::min {*}$us] - 0.15}] [expr {[tcl::mathfunc::max {*}$us] + 0.15}] $y
 }
 
 proc comparator {out} {
-    global comp_tail_w comp_tail_nf comp_tail_l comp_pair_w comp_pair_nf comp_pair_l
-    global comp_load_w comp_load_l comp_gain_w comp_gain_l comp_pullup_w comp_pullup_nf comp_pullup_l
-    global comp_inv1p_w comp_inv1n_w comp_inv1n_nf comp_inv2p_w comp_inv2p_nf comp_inv2n_w comp_inv_l
-    global comp_clamp_w comp_clamp_l axis
+    global comp_tail_w comp_tail_nf comp_tail2_w comp_tail2_nf comp_tail_l comp_pair_w comp_pair_nf comp_pair_l
+    global comp_load_w comp_load_l comp_gain_w comp_gain_nf comp_gain_l comp_diode_w comp_sink_w comp_sink_nf
+    global comp_mirror_w comp_stage_l comp_clamp_w comp_clamp_l comp_inv_pw comp_inv_pnf comp_inv_nw comp_inv_l
+    global comp_holdb_y comp_vdd_y comp_vbp_y comp_vref_y side
 
-    # TAIL
+    # MT2 shares the rows of MT and MN4 the diffusion of M5, so their fingers must be as wide; the pair
+    # is drawn in units of two fingers, two units of each device a row.
     set w [expr {$comp_tail_w / $comp_tail_nf}]
+    if {abs($comp_tail2_w / $comp_tail2_nf - $w) > 1e-6 || abs($comp_sink_w / $comp_sink_nf - $comp_diode_w) > 1e-6
+            || $comp_pair_nf % 4 != 0 || $comp_tail_nf % 2 != 0 || $comp_tail2_nf % 2 != 0} {
+        error "comparator: device sizes that this drawing cannot take"
+    }
+
+    # TAILS
+    # Each row holds half of MT on the axis side and half of MT2 beyond it, the two sharing a vdd
+    # contact. The rows face each other with every contact joined across, gate straps outside.
     set l $comp_tail_l
-    set nf $comp_tail_nf
-    set ut 14.5
-    set yt 23.0
-    set yvdd [expr {$yt + $w / 2.0 + 0.4}]
-    set ytail [expr {$yvdd + 0.52}]
-    lmos mt pmos $w $l $nf s $ut $yt
-    for {set k 0} {$k <= $nf} {incr k} {
-        set u [lsd $ut $w $l $nf $k]
-        set ytrack [expr {$k % 2 ? $ytail : $yvdd}]
-        lvwire metal1 $u $yt $ytrack 0.26
-        lvia via1 $u $ytrack
+    set pitch [finger_pitch $w $l]
+    set nt [expr {$comp_tail_nf / 2}]
+    set nt2 [expr {$comp_tail2_nf / 2}]
+    set u0 1.2
+    set yt1 23.0
+    set yt2 [expr {$yt1 - $w - 0.6}]
+    set ytail [expr {$yt2 + 0.45}]
+    foreach y [list $yt1 $yt2] gate {n s} row {1 2} {
+        lmos mt$row pmos $w $l $nt $gate [expr {$u0 + $nt * $pitch / 2.0}] $y
+        lmos mt2$row pmos $w $l $nt2 $gate [expr {$u0 + ($nt + $nt2 / 2.0) * $pitch}] $y
+        lhwire metal1 0.5 $u0 [gate_y $y $w $gate] 0.16
     }
-    lhwire metal2 3.15 26.15 $yvdd
-    lhwire metal2 [expr {[lsd $ut $w $l $nf 1] - 0.15}] [expr {[lsd $ut $w $l $nf [expr {$nf - 1}]] + 0.15}] $ytail
-    foreach u {3.3 25.7} {
-        ltap n [expr {$u - 0.15}] [expr {$yt - 0.25}] [expr {$u + 0.15}] [expr {$yt + 0.25}]
-        lvwire metal1 $u $yt $yvdd 0.26
-        lvia via1 $u $yvdd
+    set tail_us {}
+    set tail2_us {}
+    for {set k 0} {$k <= $nt + $nt2} {incr k} {
+        set u [expr {$u0 + $k * $pitch}]
+        lvwire metal1 $u $yt2 $yt1 0.26
+        if {$k % 2 == 0} {
+            lvia via1 $u $comp_vdd_y
+        } else {
+            lvia via1 $u $ytail
+            if {$k < $nt} {
+                lappend tail_us $u
+            } else {
+                lappend tail2_us $u
+            }
+        }
     }
-    lrect nwell 2.8 [expr {$yt - $w / 2.0 - 0.4}] 26.2 [expr {$yt + $w / 2.0 + 0.35}]
-    set ystrap [expr {[gate_y $yt $w s] - 0.08}]
-    lvia via1 4.5 $ystrap
-    lhwire metal2 0 4.65 $ystrap
-    lvia via2 26.0 $yvdd
-    lvia via2 23.5 $ytail
+    set uend [expr {$u0 + ($nt + $nt2) * $pitch}]
+    foreach us [list $tail_us $tail2_us] {
+        lhwire metal2 [expr {[lindex $us 0] - 0.15}] [expr {[lindex $us end] + 0.15}] $ytail
+    }
+
+    # vbp: both gate straps joined at the axis end, fed from the axis
+    lvwire metal1 0.5 [expr {[gate_y $yt2 $w s] - 0.08}] [expr {[gate_y $yt1 $w n] + 0.08}] 0.26
+    lvia via1 0.5 $comp_vbp_y
+    lhwire metal2 0 0.5 $comp_vbp_y
+
+    # well ties at both ends of the rows; the one on the axis is shared with the other half
+    set utap [expr {$uend + 0.85}]
+    ltap n [expr {$utap - 0.25}] [expr {$comp_vdd_y - 0.25}] [expr {$utap + 0.25}] [expr {$comp_vdd_y + 0.25}]
+    ltap n -0.21 [expr {$comp_vdd_y - 0.25}] 0.21 [expr {$comp_vdd_y + 0.25}]
+    foreach u [list 0 $utap] {
+        lvia via1 $u $comp_vdd_y
+    }
+
+    # OUTPUT STAGE PMOS
+    # M8 and M6 share their vdd contact; MC2 and MC1 sit under them on the same three contacts (m, vdd, x).
+    set um 24.6
+    set wm $comp_mirror_w
+    set ymc [expr {$yt1 - $wm / 2.0 - 0.8}]
+    lmos m86 pmos $wm $comp_stage_l 2 n $um $yt1
+    lmos mc pmos $comp_clamp_w $comp_clamp_l 2 s $um $ymc
+    foreach k {0 1 2} {
+        lvwire metal1 [lsd $um $wm $comp_stage_l 2 $k] $ymc $yt1 0.26
+    }
+    set um_m [lsd $um $wm $comp_stage_l 2 0]
+    set um_x [lsd $um $wm $comp_stage_l 2 2]
+    lvwire metal1 $um_m $yt1 [expr {[gate_y $yt1 $wm n] + 0.08}] 0.26
+    lvia via1 $um $comp_vdd_y
+    set ypins [expr {$ymc + 0.4}]
+    lvia via1 $um_m $ypins
+    lvia via1 $um_x $ypins
+    set yhold [expr {[gate_y $ymc $comp_clamp_w s] - 0.1}]
+    lstack $um $yhold 4 v
+    lvwire metal4 $um $comp_holdb_y $yhold
+    lvia via3 $um $comp_holdb_y
+    lhwire metal3 0 [expr {$um + 0.15}] $comp_holdb_y
+
+    # output inverter PMOS, its out contact over MI1N's drain at the end of the NMOS row
+    set n0 22.9
+    set pn [finger_pitch $comp_diode_w $comp_stage_l]
+    set n3 [expr {$n0 + 2 * $pn + 1.0}]
+    set ui [expr {$n3 + ($comp_sink_nf + 1) * $pn + 1.01}]
+    set wi [expr {$comp_inv_pw / $comp_inv_pnf}]
+    set yi [expr {$yt1 + 0.2}]
+    lmos mi1p pmos $wi $comp_inv_l $comp_inv_pnf s $ui $yi
+    set ui_x [lsd $ui $wi $comp_inv_l $comp_inv_pnf 0]
+    foreach k {0 2} {
+        lvia via1 [lsd $ui $wi $comp_inv_l $comp_inv_pnf $k] $comp_vdd_y
+    }
+    lvia via1 $ui [expr {$yi - 0.4}]
+    set yi_gate [expr {[gate_y $yi $wi s] - 0.1}]
+    lvia via1 $ui_x $yi_gate
+
+    lhwire metal2 0 [expr {[lsd $ui $wi $comp_inv_l $comp_inv_pnf 2] + 0.15}] $comp_vdd_y
+    lvia via2 26.0 $comp_vdd_y
+    lrect nwell 0 [expr {$yt2 - $w / 2.0 - 0.31}] 28.95 24.4
 
     # INPUT PAIR
-    # Ten single fingers of each device in two rows (A is M1 on inp, B is M2 on inm), the second row the
-    # complement of the first, a dummy at each end tied to the tail.
+    # Units of two fingers around one drain, sharing their sources with the next unit, A for M1 on inp
+    # and B for M2 on inm. The lower row is the complement of the upper one, so that the two devices
+    # share a centroid, and a dummy ends each row. A straps their gates above and B below, so that
+    # neighbouring straps of different nets never meet. Each row reaches its metal3 tracks by stacked
+    # vias straight above or below its contacts, the channel between the rows holding five of them.
     set w [expr {$comp_pair_w / $comp_pair_nf}]
     set l $comp_pair_l
     set pitch [finger_pitch $w $l]
-    set cell_pitch 1.43
-    set up 14.5
-    set y1 19.3
-    set y2 [expr {$y1 - 3.66}]
-    set last [expr {$up + 4.5 * $cell_pitch}]
-    foreach y [list $y1 $y2] pattern {ABBAABBAAB BAABBAABBA} row {1 2} {
-        for {set j 0} {$j < 12} {incr j} {
-            set u [expr {$up + ($j - 5.5) * $cell_pitch}]
-            set ud [expr {$u - $pitch / 2.0}]
-            set us [expr {$u + $pitch / 2.0}]
-            if {$j == 0 || $j == 11} {
-                lmos pd${row}_$j pmos $w $l 1 n $u $y
-                lrect metal1 [expr {$ud - 0.13}] [expr {$y - $w / 2.0 + 0.07}] [expr {$us + 0.13}] [expr {[gate_y $y $w n] + 0.08}]
-                lvwire metal1 $u [expr {$y - 1.83}] $y 0.26
-                lvia via1 $u [expr {$y - 1.83}]
-                continue
-            }
-            if {[string index $pattern [expr {$j - 1}]] eq "A"} {
-                lmos p${row}_$j pmos $w $l 1 n $u $y
-                lvwire metal1 $ud [expr {$y - 1.31}] $y 0.26
-                lvia via1 $ud [expr {$y - 1.31}]
-                lvwire metal1 $us [expr {$y - 1.83}] $y 0.26
-                lvia via1 $us [expr {$y - 1.83}]
-                lvia via1 $u [expr {$y + 0.79}]
+    set n [expr {$comp_pair_nf / 4}]
+    set fingers [expr {4 * $n + 2}]
+    set up 8.4
+    set y1 [expr {$yt2 - $comp_tail_w / $comp_tail_nf / 2.0 - 0.31 - 1.85 - $w / 2.0 - 0.4}]
+    set y2 [expr {$y1 - $w - 2.2}]
+    set strip [expr {$w / 2.0 - 0.22}]
+    set reach [expr {$w / 2.0 + 0.32}]
+    set tracks [dict create \
+        inp_top [expr {$y1 + $reach}] d2_top [expr {$y1 + $strip}] \
+        d1 [expr {$y1 - $strip}] inm [expr {$y1 - $reach}] tail [expr {$y1 - $reach - 0.52}] \
+        d2 [expr {$y1 - $reach - 1.04}] inp [expr {$y2 + $reach}] \
+        d1_bottom [expr {$y2 - $strip}] inm_bottom [expr {$y2 - $reach}]]
+    set on [dict create]
+    set pattern [centroid_row $n]
+    set complement [string map {A B B A} $pattern]
+    foreach y [list $y1 $y2] units [list $pattern $complement] row {1 2} {
+        set sign [expr {$row == 1 ? -1 : 1}]
+        for {set j 0} {$j < 2 * $n} {incr j} {
+            set unit [string index $units $j]
+            set u [expr {$up + (2 * $j + 2 - $fingers / 2.0) * $pitch}]
+            lmos p${row}_$j pmos $w $l 2 [expr {$unit eq "A" ? "n" : "s"}] $u $y
+            if {$unit eq "A"} {
+                set gate [expr {$row == 1 ? "inp_top" : "inp"}]
+                set drain [expr {$row == 1 ? "d1" : "d1_bottom"}]
+                ldrop $u [dict get $tracks $gate]
+                ldrop $u [dict get $tracks $drain]
             } else {
-                lmos p${row}_$j pmos $w $l 1 s $u $y
-                lvwire metal1 $ud $y [expr {$y + 1.31}] 0.26
-                lvia via1 $ud [expr {$y + 1.31}]
-                lvwire metal1 $us $y [expr {$y + 1.83}] 0.26
-                lvia via1 $us [expr {$y + 1.83}]
-                lvia via1 $u [expr {$y - 0.79}]
+                set gate [expr {$row == 1 ? "inm" : "inm_bottom"}]
+                ldrop $u [dict get $tracks $gate]
+                if {$row == 1} {
+                    set drain d2_top
+                    ldrop $u [dict get $tracks d2_top]
+                } else {
+                    set drain d2
+                    lvia via1 $u [expr {$y + $strip}]
+                    lvwire metal2 $u [expr {$y + $strip}] [dict get $tracks d2]
+                    lvia via2 $u [dict get $tracks d2]
+                }
+            }
+            dict lappend on $gate $u
+            dict lappend on $drain $u
+        }
+
+        # sources down (upper row) or up (lower row) to the tail track
+        for {set k 1} {$k < $fingers} {incr k 2} {
+            set u [expr {$up + ($k - $fingers / 2.0) * $pitch}]
+            lvia via1 $u [expr {$y + $sign * $strip}]
+            lvwire metal2 $u [expr {$y + $sign * $strip}] [dict get $tracks tail]
+            lvia via2 $u [dict get $tracks tail]
+            dict lappend on tail $u
+        }
+
+        # dummies: every terminal on the tail through a metal1 block, the strap away from its neighbour's
+        foreach k [list 0.5 [expr {$fingers - 0.5}]] neighbour [list [string index $units 0] [string index $units end]] {
+            set u [expr {$up + ($k - $fingers / 2.0) * $pitch}]
+            set gate [expr {$neighbour eq "A" ? "s" : "n"}]
+            lmos pdummy${row}_[expr {round($k)}] pmos $w $l 1 $gate $u $y
+            set ystrap [gate_y $y $w $gate]
+            if {$gate eq "s"} {
+                lrect metal1 [expr {$u - $pitch / 2.0 - 0.13}] [expr {$ystrap - 0.08}] [expr {$u + $pitch / 2.0 + 0.13}] [expr {$y + $w / 2.0 - 0.07}]
+            } else {
+                lrect metal1 [expr {$u - $pitch / 2.0 - 0.13}] [expr {$y - $w / 2.0 + 0.07}] [expr {$u + $pitch / 2.0 + 0.13}] [expr {$ystrap + 0.08}]
             }
         }
-        lhwire metal2 5.35 [expr {$last + 0.15}] [expr {$y + 0.79}]
-        lhwire metal2 0 [expr {$last + 0.15}] [expr {$y - 0.79}]
-        lhwire metal2 7.4 21.15 [expr {$y + 1.31}]
-        lhwire metal2 7.4 21.75 [expr {$y - 1.31}]
-        lhwire metal2 5.45 23.65 [expr {$y + 1.83}]
-        lhwire metal2 5.45 23.65 [expr {$y - 1.83}]
-        set ytie [expr {$row == 1 ? $y + 1.83 : $y - 1.83}]
-        foreach u {5.6 23.4} {
-            ltap n [expr {$u - 0.15}] [expr {$y - 0.25}] [expr {$u + 0.15}] [expr {$y + 0.25}]
-            lvwire metal1 $u $y $ytie 0.26
-            lvia via1 $u $ytie
-        }
-        lvia via2 5.5 [expr {$y + 0.79}]
-        lvia via2 0 [expr {$y - 0.79}]
-        lvia via2 21.0 [expr {$y + 1.31}]
-        lvia via2 21.6 [expr {$y - 1.31}]
-        lvia via2 23.5 [expr {$y + 1.83}]
-        lvia via2 23.5 [expr {$y - 1.83}]
+
+        # well tie at the outer end, bridged to the dummy
+        set uedge [expr {$up + $fingers / 2.0 * $pitch}]
+        set utie [expr {$uedge + 0.72}]
+        ltap n [expr {$utie - 0.15}] [expr {$y - 0.25}] [expr {$utie + 0.15}] [expr {$y + 0.25}]
+        lhwire metal1 $uedge $utie $y
     }
-    lrect nwell 5.1 [expr {$y2 - $w / 2.0 - 0.31}] 23.9 [expr {$y1 + $w / 2.0 + 0.31}]
-    lvwire metal3 0 [expr {$y2 - 0.79}] [expr {$y1 - 0.79}]
-    lvwire metal3 5.5 [expr {$y2 + 0.79}] 26.5
-    lvwire metal3 21.0 [channel d2] [expr {$y1 + 1.31}]
-    lvwire metal3 21.6 [channel d1] [expr {$y1 - 1.31}]
-    lvwire metal3 23.5 [expr {$y2 - 1.83}] $ytail
+    lrect nwell [expr {$up - $fingers / 2.0 * $pitch - 0.46}] [expr {$y2 - $w / 2.0 - 0.4}] [expr {$utie + 0.39}] [expr {$y1 + $w / 2.0 + 0.4}]
+
+    # tracks; inm meets vref at the axis, inp and the tail come down in metal4
+    set ud2 16.55
+    set ud1 17.1
+    dict lappend on inm 0
+    dict lappend on inm_bottom 0
+    foreach net {d2 d2_top} {
+        dict lappend on $net $ud2
+    }
+    foreach net {d1 d1_bottom} {
+        dict lappend on $net $ud1
+    }
+    dict for {net us} $on {
+        ltrack [dict get $tracks $net] $us
+    }
+    lvwire metal3 0 [dict get $tracks inm_bottom] [dict get $tracks inm]
+    set comp_vref_y [expr {([dict get $tracks inm_bottom] + [dict get $tracks inm]) / 2.0}]
+    set uinp 8.0
+    foreach net {inp inp_top} {
+        lvia via3 $uinp [dict get $tracks $net]
+    }
+    lvwire metal4 $uinp [dict get $tracks inp] 26.5
+    lvia via3 $uinp 26.5
+    set utail 5.0
+    lvia via3 $utail [dict get $tracks tail]
+    lvia via2 $utail $ytail
+    lvia via3 $utail $ytail
+    lhwire metal3 [expr {$utail - 0.25}] [expr {$utail + 0.25}] $ytail
+    lvwire metal4 $utail [dict get $tracks tail] $ytail
 
     # LOADS
-    set definition [generate "rhigh $comp_load_w $comp_load_l" sg13g2::rhigh [list w $comp_load_w l $comp_load_l bar 0]]
-    set yr 6.8
-    set end [expr {$comp_load_l / 2.0 + 0.24}]
-    global side
-    foreach u {15.5 18.0} net {d1 d2} name {r1 r2} {
-        place $definition ${name}_[expr {$side < 0 ? "a" : "b"}] [X $u] $yr
-        lvwire metal2 $u [channel $net] [expr {$yr + $end}]
-        lvia via2 $u [channel $net]
-        lrect metal2 [expr {$u - 0.18}] [expr {$yr - $end - 0.25}] [expr {$u + 0.18}] [expr {$yr - $end + 0.25}]
-        lvwire metal1 $u 1.0 [expr {$yr - $end}] 0.26
+    # R1 and R2 as two bars each, in series, in one guard ring turned across the bottom. From the top:
+    # R2 on d2, R2, R1, R1 on d1; the bars of each pair join at the axis end, the middle two meet the
+    # ring (vss) at the outer end.
+    set definition [generate "rppd $comp_load_w $comp_load_l" sg13g2::rppd \
+        [list w $comp_load_w l [expr {$comp_load_l / 2.0}] bar 0 nx 4]]
+    set ur 8.7
+    set yr 5.0
+    set bar [expr {$comp_load_w + 0.48}]
+    set head [expr {$comp_load_l / 4.0 + 0.28}]
+    place $definition r_[expr {$side < 0 ? "a" : "b"}] [X $ur] $yr 90
+    # the heads' metal2 pads are too small alone, so each join is drawn on metal2 as well
+    foreach layer {metal1 metal2} {
+        foreach sign {1 -1} {
+            lrect $layer [expr {$ur - $head - 0.145}] [expr {$yr + $sign * ($bar / 2.0 - 0.23)}] \
+                [expr {$ur - $head + 0.145}] [expr {$yr + $sign * (1.5 * $bar + 0.23)}]
+        }
+        lrect $layer [expr {$ur + $head - 0.145}] [expr {$yr - $bar / 2.0 - 0.23}] \
+            [expr {$ur + $head + 0.145}] [expr {$yr + $bar / 2.0 + 0.23}]
+    }
+    lrect metal1 [expr {$ur + $head}] [expr {$yr - $bar / 2.0 - 0.23}] [expr {$ur + $head + 0.79}] [expr {$yr + $bar / 2.0 + 0.23}]
+    lhwire metal2 [expr {$ur + $head - 0.185}] $ud2 [expr {$yr + 1.5 * $bar}]
+    lvwire metal2 $ud2 [expr {$yr + 1.5 * $bar}] [dict get $tracks d2_top]
+    lhwire metal2 [expr {$ur + $head - 0.185}] $ud1 [expr {$yr - 1.5 * $bar}]
+    lvwire metal2 $ud1 [expr {$yr - 1.5 * $bar}] [dict get $tracks d1]
+    foreach net {d2 d2_top} {
+        lvia via2 $ud2 [dict get $tracks $net]
+    }
+    foreach net {d1 d1_bottom} {
+        lvia via2 $ud1 [dict get $tracks $net]
     }
 
-    # GAIN STAGE, CLAMPS AND INVERTERS
-    set ntop 3.8
-    set pbot 9.52
-    set ngate [expr {$ntop + 0.22}]
-    set pgate [expr {$pbot - 0.22}]
-    set devices [list \
-        mc1 nmos $comp_clamp_w $comp_clamp_l 1 2.5 pd x \
-        m5 nmos $comp_gain_w $comp_gain_l 1 4.82 d1 x \
-        m7 nmos $comp_gain_w $comp_gain_l 1 7.32 d2 m \
-        mi1n nmos [expr {$comp_inv1n_w / $comp_inv1n_nf}] $comp_inv_l $comp_inv1n_nf 9.5 x y \
-        mi2n nmos $comp_inv2n_w $comp_inv_l 1 12.0 y out \
-        mc2 pmos $comp_clamp_w $comp_clamp_l 1 2.5 pdb m \
-        m6 pmos [expr {$comp_pullup_w / $comp_pullup_nf}] $comp_pullup_l $comp_pullup_nf 4.5 m x \
-        m8 pmos [expr {$comp_pullup_w / $comp_pullup_nf}] $comp_pullup_l $comp_pullup_nf 7.0 m m \
-        mi1p pmos $comp_inv1p_w $comp_inv_l 1 9.5 x y \
-        mi2p pmos [expr {$comp_inv2p_w / $comp_inv2p_nf}] $comp_inv_l $comp_inv2p_nf 12.0 y out]
-    foreach {name kind w l nf u gate drain} $devices {
-        set pitch [finger_pitch $w $l]
-        if {$kind eq "nmos"} {
-            set y [expr {$ntop - $w / 2.0}]
-            lmos $name nmos $w $l $nf n $u $y
-            set yrail 1.0
-            set ydrain [expr {$w <= 0.3 ? $y - 0.1 : $y}]
-            set stub_below 0
-            set ygate $ngate
-        } else {
-            set y [expr {$pbot + $w / 2.0}]
-            lmos $name pmos $w $l $nf s $u $y
-            set yrail 12.4
-            set ydrain [expr {$w <= 0.3 ? $y + 0.1 : $y}]
-            set stub_below 1
-            set ygate $pgate
-        }
-        if {$nf == 1} {
-            set udrain [expr {$u - $pitch / 2.0}]
-            set sources [list [expr {$u + $pitch / 2.0}]]
-            set ustub [expr {$u + 0.5}]
-            if {$name eq "mi1p"} {
-                set ustub [expr {$u + 0.6}]
-            } elseif {$name eq "mi2n"} {
-                set ustub [expr {$u + 0.55}]
-            }
-        } else {
-            set udrain $u
-            set sources [list [expr {$u - $pitch}] [expr {$u + $pitch}]]
-            set ustub [expr {$u + $pitch + 0.3}]
-            if {$name eq "mi1n"} {
-                set ustub [expr {$u + 0.6}]
-            }
-        }
-        foreach us $sources {
-            lvwire metal1 $us $yrail $y 0.26
-        }
-        # the PMOS drain and gate pins of the inverters overlap their NMOS partners, which carry the via2
-        set partners [dict create mi1p {9.5 10.1} mi2p {11.745 12.55}]
-        lassign [expr {[dict exists $partners $name] ? [dict get $partners $name] : {"" ""}}] drain_partner gate_partner
-        lvia via1 $udrain $ydrain
-        pin $udrain $ydrain $drain $drain_partner
-        if {$name eq "m8"} {
-            set gate m
-        }
-        set yg [gate_stub $u $ustub $ygate [expr {!$stub_below}]]
-        pin $ustub $yg $gate $gate_partner
-    }
-
-    # channel tracks: pd and pdb reach the axis, d1 and d2 reach the resistors and the pair's columns
-    lhwire metal3 0 3.15 [channel pd]
-    lhwire metal3 0 3.15 [channel pdb]
-    lhwire metal3 2.095 10.25 [channel x]
-    lhwire metal3 2.095 8.1 [channel m]
-    lhwire metal3 5.17 21.75 [channel d1]
-    lhwire metal3 7.67 21.15 [channel d2]
-    lhwire metal3 9.095 12.96 [channel y]
-    lhwire metal3 11.595 12.15 [channel out]
-    tag $out metal3 [X 11.9] [channel out]
-
-    # rails: substrate ties under the NMOS row joined to the resistor guard rings, n-well ties over the PMOS row
+    # vss: the ring to the bottom rail and up to the plate
+    set yring [expr {$yr - 1.5 * $bar - 0.81}]
+    lvwire metal1 $ur 1.0 $yring 0.26
+    lstack 4.0 $yring 5
     ltap p 1.5 0.75 14.0 1.25
     lrect metal1 0 0.82 14.0 1.18
-    lrect metal1 13.5 0.82 19.5 1.39
-    ltap n 1.5 12.15 13.6 12.65
-    lrect metal1 0 12.22 13.6 12.58
-    lrect nwell 0.9 9.0 14.05 12.95
-    lvia via1 13.3 12.4
-    lhwire metal2 13.15 26.15 12.4
-    lvia via2 26.0 12.4
-    foreach u {3.5 9.0} {
-        lstack $u 1.0 5
+
+    # SECOND PAIR
+    # M3 (A, gate d2, drain e1) and M4 (B, gate d1, drain e2) as ABBA single fingers on shared
+    # contacts: e1, tail2, e2, tail2, e1. A straps above, B below.
+    set w [expr {$comp_gain_w / $comp_gain_nf}]
+    set l $comp_gain_l
+    set pitch [finger_pitch $w $l]
+    set strip [expr {$w / 2.0 - 0.22}]
+    set reach [expr {$w / 2.0 + 0.32}]
+    set yq [expr {[dict get $tracks d2_top] - $reach}]
+    set yd1 [expr {$yq - $reach}]
+    set ye1 15.0
+    set ye2 15.6
+    set q0 18.86
+    foreach name {m3_0 m4 m3_1} k {0.5 2 3.5} gate {n s n} nf {1 2 1} {
+        lmos $name pmos $w $l $nf $gate [expr {$q0 + $k * $pitch}] $yq
     }
+    set q [list $q0 [expr {$q0 + $pitch}] [expr {$q0 + 2 * $pitch}] [expr {$q0 + 3 * $pitch}] [expr {$q0 + 4 * $pitch}]]
+    foreach k {0 4} {
+        ldrop [lindex $q $k] $ye1
+        ldrop [lindex $q $k] [dict get $tracks d2_top]
+    }
+    ldrop [lindex $q 2] $ye2
+    ldrop [lindex $q 2] $yd1
+    set ytie2 [expr {$yd1 - 0.55}]
+    foreach k {1 3} {
+        set ybottom [expr {$k == 1 ? $ytie2 : $yq + $strip}]
+        lvia via1 [lindex $q $k] [expr {$yq + $strip}]
+        lvwire metal2 [lindex $q $k] $ybottom $ytail
+    }
+    ltap n [expr {[lindex $q 1] - 0.25}] [expr {$ytie2 - 0.25}] [expr {[lindex $q 1] + 0.25}] [expr {$ytie2 + 0.25}]
+    lvia via1 [lindex $q 1] $ytie2
+    lrect nwell [expr {$q0 - 0.46}] [expr {$ytie2 - 0.49}] [expr {[lindex $q 4] + 0.46}] [expr {$yq + $w / 2.0 + 0.31}]
+    lhwire metal3 [expr {$ud1 - 0.15}] [expr {[lindex $q 2] + 0.15}] $yd1
+    lvia via2 $ud1 $yd1
+    ltrack [dict get $tracks d2_top] [list $ud2 [lindex $q 4]]
+
+    # NMOS ROW
+    # M7 and MN3 on e1, MN4 and M5 on e2, the diodes mirrored about the break, then MI1N.
+    set w $comp_diode_w
+    set l $comp_stage_l
+    set yn 15.45
+    set c [list $n0 [expr {$n0 + $pn}] [expr {$n0 + 2 * $pn}]]
+    for {set k 0} {$k <= $comp_sink_nf + 1} {incr k} {
+        lappend c [expr {$n3 + $k * $pn}]
+    }
+    lmos m7 nmos $w $l 2 n [lindex $c 1] $yn
+    lmos m5 nmos $w $l [expr {$comp_sink_nf + 1}] n [expr {$n3 + ($comp_sink_nf + 1) * $pn / 2.0}] $yn
+    set ygate [gate_y $yn $w n]
+    foreach k {2 3} {
+        lvwire metal1 [lindex $c $k] $yn [expr {$ygate + 0.08}] 0.26
+    }
+    ldrop [lindex $c 2] $ye1
+    ldrop [lindex $c 3] $ye2
+    ltrack $ye1 [list [lindex $q 0] [lindex $c 2]]
+    ltrack $ye2 [list [lindex $q 2] [lindex $c 3]]
+
+    set winv $comp_inv_nw
+    set pinv [finger_pitch $winv $comp_inv_l]
+    set c8 $ui
+    set c9 [expr {$c8 + $pinv}]
+    lmos mi1n nmos $winv $comp_inv_l 1 n [expr {$c8 + $pinv / 2.0}] $yn
+    set ytap 14.2
+    ltap p 22.6 [expr {$ytap - 0.25}] 28.8 [expr {$ytap + 0.25}]
+    set sources [list [lindex $c 1] $c9]
+    for {set k 4} {$k < [llength $c]} {incr k 2} {
+        lappend sources [lindex $c $k]
+    }
+    foreach u $sources {
+        lvwire metal1 $u $ytap $yn 0.26
+    }
+    lstack 23.2 $ytap 5
+
+    # m and x up to the PMOS, out up to MI1P
+    set ym 18.0
+    set yx 18.6
+    lvia via1 $n0 $yn
+    lvwire metal2 $n0 $yn $ym
+    ltrack $ym [list $n0 $um_m]
+    foreach u [list $n0 $um_m] {
+        lvia via2 $u $ym
+    }
+    lvwire metal2 $um_m $ym $ypins
+    set xs {}
+    for {set k 5} {$k < [llength $c]} {incr k 2} {
+        lappend xs [lindex $c $k]
+        lvia via1 [lindex $c $k] $yn
+        lvwire metal2 [lindex $c $k] $yn $yx
+    }
+    set yinv_gate [expr {[gate_y $yn $winv n] + 0.1}]
+    lvia via1 $c9 $yinv_gate
+    lvwire metal2 $c9 $yinv_gate $yx
+    lvwire metal2 $um_x $yx $ypins
+    lvwire metal2 $ui_x $yx $yi_gate
+    lappend xs $um_x $ui_x $c9
+    foreach u $xs {
+        lvia via2 $u $yx
+    }
+    ltrack $yx $xs
+    lhwire metal2 [lindex $c end] $ui_x $yx
+    lvia via1 $c8 $yn
+    lvwire metal2 $c8 $yn [expr {$yi - 0.4}]
+    tag $out metal2 [X $c8] 17.3
 }
 
 # TIMING STAGE
@@ -969,12 +1118,11 @@ reach ia 30.3
 reach ib 30.3
 via via2 [dict get $column_x ia] 30.3
 via via2 [dict get $column_x ib] 30.3
-via via2 $axis 22.2
-reach vbp 22.2
-reach vdd_l 12.4
-reach vdd_r 12.4
-vwire metal4 $axis 4.8 [lindex $pd_a 2]
-via via3 $axis 4.8
+via via2 $axis $comp_vbp_y
+reach vbp $comp_vbp_y
+reach vdd_l $comp_vdd_y
+reach vdd_r $comp_vdd_y
+vwire metal4 $axis 9.75 [lindex $pd_a 2]
 stack 12.5 $ytie 4
 vwire metal4 12.5 24.5 $ytie
 via via4 12.5 24.5
@@ -986,10 +1134,10 @@ paint_columns
 foreach column {vbpc t0 t1 t2 t3 t4} {
     tag $column metal3 [dict get $column_x $column] $ytop
 }
-tag vbp metal2 27.0 22.2
-tag vref metal3 $axis 16.5
+tag vbp metal2 [expr {$axis - 0.3}] $comp_vbp_y
+tag vref metal3 $axis $comp_vref_y
 tag pd metal4 $axis 10.0
-tag pdb metal3 $axis 8.44
+tag holdb metal3 $axis $comp_holdb_y
 tag vdd metal3 4.0 28.0
 tag vss metal1 $axis 1.0
 tag ia metal3 [dict get $column_x ia] 31.5

@@ -45,10 +45,26 @@ metal1. The end dummies of the base rows shared a contact with the first column,
 dummy's strap, tied to vdd, met that column's vbp strap. The base dummies now stand 0.51 um
 off across a diffusion break with both contacts on the vdd track.
 
-rhigh without nSD and EXTBlock
-------------------------------
+Resistors without EXTBlock
+--------------------------
 
-Magic writes the rhigh load resistors without nSD (7/0) and EXTBlock (111/0), and signoff
-then sees no resistor there. layout/resistor_layers.py adds both over each resistor's poly,
-grown by 0.18 um (Rhi.c, Rhi.e), after Magic has written the GDS. The kit's deck finds no
-violation with them.
+Magic writes poly resistors without EXTBlock (111/0), and signoff then sees no resistor there.
+layout/resistor_layers.py adds it over each resistor's poly, grown by 0.18 um, after Magic has
+written the GDS. The first loads were rhigh, which also needs nSD (7/0). The loads are now rppd, and
+nSD over an rppd body would turn it into an rhigh, so the step adds EXTBlock alone.
+
+Resistor bars side by side
+--------------------------
+
+The comparator's loads are four rppd bars of 12.5 um at a pitch of 0.98 um in one guard ring, two in
+series for each load, which netgen merges to the schematic's 25 um. The EXTBlock of neighbouring
+bars left gaps of 0.12 um (EXTB.b, 0.31 um), so the step now closes gaps narrower than that. The bar
+heads' own metal2 pads are below the Metal2 minimum area (M2.d) where nothing else is wired to them,
+and the series joins and the vss ends are drawn on metal2 as well as metal1.
+
+An n-well tie at each end of the tail rows
+------------------------------------------
+
+The tail rows are 21 um long and were tied to vdd only at their outer end. KLayout reported LU.a
+(P+ Activ in an n-well more than 20 um from a tie) at the axis end. A tie on the axis, shared by
+both halves, now serves that end, with the vbp strap joiner moved 0.05 um outward to clear it.
