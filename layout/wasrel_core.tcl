@@ -20,7 +20,7 @@ set park_switch_l     0.13
 set reset_w           2.0     ;# MRSA, MRSB
 set reset_nf          2
 set reset_l           0.13
-set ramp_cap_side     22.9    ;# XCRA, XCRB, square
+set ramp_cap_side     23.15   ;# XCRA, XCRB, square
 
 set comp_tail_w       40.0    ;# MT
 set comp_tail_nf      20

@@ -42,7 +42,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2370 0 1 {name=MGAN5 l=0.13u w=3u ng=2 m=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 2120 2470 0 0 {name=MGAN2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2120 2570 0 0 {name=MGAN3 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 2560 2270 0 0 {name=CWGA model=cparasitic C=6f spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2760 2070 0 0 {name=MGAIP l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2760 2070 0 0 {name=MGAIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2760 2270 0 0 {name=MGAIN l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 270 0 0 {name=MISP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 470 0 0 {name=MISN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -70,7 +70,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2400 570 0 1 {name=MGBN5 l=0.13u w=3u ng=2 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 2120 670 0 0 {name=MGBN2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2120 770 0 0 {name=MGBN3 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 2560 470 0 0 {name=CWGB model=cparasitic C=6f spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2760 270 0 0 {name=MGBIP l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2760 270 0 0 {name=MGBIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2760 470 0 0 {name=MGBIN l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1270 0 0 {name=MIPP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1470 0 0 {name=MIPN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -572,8 +572,11 @@ once Q is low and the
 early start has ended} 2480 1820 0 0 0.2 0.2 {}
 T {three in series; the g_a fall closes
 the charge switch, so it must be sharp} 2200 2450 0 0 0.2 0.2 {}
-T {drives the dummies
-of the charge switches} 2860 2240 0 0 0.2 0.2 {}
+T {drives the dummies of the charge
+switches; its weak 1u PMOS lets the
+dummy's kick land after the switch
+has closed, which lifts the charge
+ratio of the whole oscillator} 2860 2240 0 0 0.2 0.2 {}
 T {PHASES OF RAMP A} 140 2680 0 0 0.3 0.3 {}
 T {r_a = NOT(Q.PDB + GAB + S.RN): set only once g_a is high, released as soon as S fires (ramp b at vref) or at pd release} 560 2730 0 0 0.2 0.2 {}
 T {S.RN branch drops r_a fast, which starts the release ahead of the Q edge} 560 2770 0 0 0.2 0.2 {}

@@ -60,16 +60,16 @@ N 120 -420 200 -420 {}
 C {lab_pin.sym} 0 -540 2 0 {name=LBMAT lab=vdd}
 C {lab_pin.sym} -80 -420 2 0 {name=LBMA1 lab=tail}
 C {lab_pin.sym} 80 -420 0 0 {name=LBMA2 lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -250 0 0 {name=MA3 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -250 0 1 {name=MA5 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -250 0 0 {name=MA3 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -250 0 1 {name=MA5 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -80 -390 -80 -320 {}
 N -80 -320 -80 -280 {}
 N -120 -250 -140 -250 {}
 N -140 -250 -140 -320 {}
 N -140 -320 -80 -320 {}
 N -180 -250 -140 -250 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -250 0 1 {name=MA4 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -250 0 0 {name=MA6 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -250 0 1 {name=MA4 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -250 0 0 {name=MA6 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 80 -390 80 -320 {}
 N 80 -320 80 -280 {}
 N 120 -250 140 -250 {}
@@ -84,8 +84,8 @@ C {lab_pin.sym} -80 -250 2 0 {name=LBMA3 lab=vss}
 C {lab_pin.sym} -220 -250 0 0 {name=LBMA5 lab=vss}
 C {lab_pin.sym} 80 -250 0 0 {name=LBMA4 lab=vss}
 C {lab_pin.sym} 220 -250 2 0 {name=LBMA6 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -240 -540 0 0 {name=MA7 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -540 0 0 {name=MA8 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -240 -540 0 0 {name=MA7 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -540 0 0 {name=MA8 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -220 -600 -220 -570 {}
 N -220 -510 -220 -480 {}
 N -220 -480 -220 -280 {}
@@ -101,7 +101,7 @@ N 220 -510 220 -400 {}
 N 220 -400 220 -280 {}
 C {lab_pin.sym} -220 -540 2 0 {name=LBMA7 lab=vdd}
 C {lab_pin.sym} 220 -540 2 0 {name=LBMA8 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 350 -370 0 0 {name=CC model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 350 -370 0 0 {name=CC model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 430 -370 0 0 {name=MVGC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 220 -400 350 -400 {}
 N 350 -400 450 -400 {}
@@ -114,5 +114,5 @@ T {bias from rhigh 50u: does not depend on iref, so the loop has no zero-current
 T {tail and its diode at half the old density; pair 24u/0.5u in its own well, so the tail keeps about 55 mV of saturation margin at ss, 1.08 V} -60 -650 0 0 0.2 0.2 {}
 C {lab_wire.sym} 0 -470 0 0 {name=LTAIL lab=tail}
 T {symmetrical OTA: the pin side drives the pull-up, the vref side the pull-down} -300 -160 0 0 0.2 0.2 {}
-T {0.6 pF output pole: 58 to 74 degrees of phase margin with 0.2 pF on the pin} 300 -300 0 0 0.2 0.2 {}
+T {0.94 pF output pole against the wider pair; mirrors at 1 um put their poles above 300 MHz} 300 -300 0 0 0.2 0.2 {}
 T {clamps vg in power-down, so MSER is off} 480 -320 0 0 0.2 0.2 {}

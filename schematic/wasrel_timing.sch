@@ -20,7 +20,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=MSWA l=0.13u w=1u ng=1 m=1 model=
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 -220 0 0 {name=MCHA l=0.13u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 -320 0 0 {name=MDMA l=0.13u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 -60 0 0 {name=MRSA l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 300 -60 0 0 {name=CRA model=cap_cmim w=22.9u l=22.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -60 0 0 {name=CRA model=cap_cmim w=23.15u l=23.15u m=1 spiceprefix=X}
 N -100 -270 20 -270 {}
 N 20 -270 100 -270 {}
 N 100 -270 200 -270 {}
@@ -69,7 +69,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 700 -60 0 0 {name=MSWB l=0.13u w=1u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 -220 0 0 {name=MCHB l=0.13u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -320 0 0 {name=MDMB l=0.13u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 -60 0 0 {name=MRSB l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1000 -60 0 0 {name=CRB model=cap_cmim w=22.9u l=22.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -60 0 0 {name=CRB model=cap_cmim w=23.15u l=23.15u m=1 spiceprefix=X}
 N 600 -270 720 -270 {}
 N 720 -270 800 -270 {}
 N 800 -270 900 -270 {}

@@ -5,27 +5,41 @@ from conftest import square
 from wasrel import budget
 
 
-def ramps(delay, period=20.8e-9, count=8):
-    """Ramp a crossing 0.4 V at the start of each period, g_b falling delay later."""
+def ramps(comparator, latch, period=20.8e-9, count=8):
+    """Ramp a crossing 0.4 V at the start of each period, r rising comparator later and g_b falling latch
+    after that."""
     time = np.linspace(0, count * period, 200001)
     phase = np.mod(time, period)
     ramp = 0.4 + (phase - 1e-9) * 4e7
-    gate_edges = []
+    output_edges, gate_edges = [], []
     for k in range(count):
-        gate_edges += [k * period + 1e-9 + delay, k * period + 1e-9 + delay + period / 2]
-    edge_time, edge_level = square(gate_edges, 1.2, stop=time[-1])
-    return time, ramp, np.interp(time, edge_time, edge_level)
+        start = k * period + 1e-9
+        output_edges += [start + comparator, start + comparator + 2e-9]
+        gate_edges += [start + comparator + latch, start + comparator + latch + period / 2]
+    edge_time, output_level = square(output_edges, 0.0, stop=time[-1])
+    output = np.interp(time, edge_time, output_level)
+    edge_time, gate_level = square(gate_edges, 1.2, stop=time[-1])
+    return time, ramp, output, np.interp(time, edge_time, gate_level)
 
 
 def test_loop_delay_known_answer():
-    time, ramp, gate = ramps(1.1e-9)
-    assert budget.loop_delay(time, ramp, gate, 1.2) == pytest.approx(1.1e-9, abs=2e-12)
+    time, ramp, output, gate = ramps(0.8e-9, 0.3e-9)
+    comparator, latch = budget.loop_delay(time, ramp, output, gate, 1.2)
+    assert comparator == pytest.approx(0.8e-9, abs=2e-12)
+    assert latch == pytest.approx(0.3e-9, abs=2e-12)
+
+
+def test_loop_delay_parts_in_both_orders():
+    time, ramp, output, gate = ramps(0.3e-9, 0.8e-9)
+    comparator, latch = budget.loop_delay(time, ramp, output, gate, 1.2)
+    assert comparator == pytest.approx(0.3e-9, abs=2e-12)
+    assert latch == pytest.approx(0.8e-9, abs=2e-12)
 
 
 def test_loop_delay_without_enough_edges_fails():
-    time, ramp, gate = ramps(1.1e-9, count=2)
+    time, ramp, output, gate = ramps(0.8e-9, 0.3e-9, count=2)
     with pytest.raises(budget.BudgetError):
-        budget.loop_delay(time, ramp, gate, 1.2)
+        budget.loop_delay(time, ramp, output, gate, 1.2)
 
 
 def test_spread_in_either_order():

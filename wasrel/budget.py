@@ -21,7 +21,7 @@ from wasrel.waves import WaveError, crossings, read_wrdata, signal
 CODE = 16
 MID_RAMP_V = 0.55        # switch node at mid ramp, 1.2 V, tt, as the mirror bench reads it
 GRID = [(vdd, temp) for vdd in SUPPLIES for temp in TEMPERATURES]
-PROBES = ("v(clk_raw)", "v(xdut.xcore.ramp_a)", "v(xdut.g_b)")
+PROBES = ("v(clk_raw)", "v(xdut.xcore.ramp_a)", "v(xdut.r)", "v(xdut.g_b)")
 CYCLES = 3               # loop delays averaged at the end of each run
 
 
@@ -29,20 +29,24 @@ class BudgetError(Exception):
     """A run that failed or a waveform without the edges a figure needs."""
 
 
-def loop_delay(time, ramp, gate, vdd, cycles=CYCLES):
-    """Mean time from ramp a rising through vref (0.4 V) to g_b falling through half supply."""
+def loop_delay(time, ramp, comparator, gate, vdd, cycles=CYCLES):
+    """Mean times from ramp a rising through vref (0.4 V) to its comparator's output r rising through half
+    supply, and from there to g_b falling through half supply: (comparator, latch and phase gate)."""
     rises = crossings(time, ramp, 0.4, True)
+    fired = crossings(time, comparator, vdd / 2, True)
     falls = crossings(time, gate, vdd / 2, False)
     delays = []
     for rise in rises[::-1]:
-        after = falls[falls > rise]
-        if after.size:
-            delays.append(after[0] - rise)
+        output = fired[fired > rise]
+        closed = falls[falls > rise]
+        if output.size and closed.size and closed[0] > output[0]:
+            delays.append((output[0] - rise, closed[0] - output[0]))
         if len(delays) == cycles:
             break
     if len(delays) < cycles:
-        raise BudgetError(f"{len(delays)} ramp crossings followed by a switch closing, {cycles} needed")
-    return float(np.mean(delays))
+        raise BudgetError(f"{len(delays)} ramp crossings followed by the comparator and a switch closing, {cycles} needed")
+    comparator_delay, latch_delay = np.mean(delays, axis=0)
+    return float(comparator_delay), float(latch_delay)
 
 
 def spread_pct(values, reference):
@@ -131,7 +135,8 @@ def main(argv=None):
         waves = runner.waves(CODE, vdd, temp, PROBES)
         time = signal(waves, "time")
         return (clock_frequency(time, signal(waves, "v(clk_raw)"), vdd),
-                loop_delay(time, signal(waves, "v(xdut.xcore.ramp_a)"), signal(waves, "v(xdut.g_b)"), vdd))
+                loop_delay(time, signal(waves, "v(xdut.xcore.ramp_a)"), signal(waves, "v(xdut.r)"),
+                           signal(waves, "v(xdut.g_b)"), vdd))
 
     try:
         with ThreadPoolExecutor(2) as pool:
@@ -143,30 +148,42 @@ def main(argv=None):
         return 1
 
     reference = (PICK_VDD, PICK_TEMP)
-    f_ref, delay_ref = runs[reference]
+    f_ref, (comparator_ref, latch_ref) = runs[reference]
     sink_ref, branch_ref = dc[reference]
     half_period = 0.5 / f_ref
     step = max(abs(f / f_ref - 1.0) for f in neighbours)
     nominal_temp = [point for point in GRID if point[1] == PICK_TEMP]
     nominal_vdd = [point for point in GRID if point[0] == PICK_VDD]
+
+    def delay_pct(points, part=None):
+        """Largest move of the loop delay, or of one part of it, from the reference point, over a half period."""
+        def delay(point):
+            parts = runs[point][1]
+            return sum(parts) if part is None else parts[part]
+        return max(100.0 * abs(delay(point) - delay(reference)) / half_period for point in points)
+
     figures = {
         "quantisation_pct": 50.0 * step,
         "pin_pct": spread_pct([dc[p][0] for p in GRID], sink_ref),
         "mirror_pct": spread_pct([dc[p][1] / dc[p][0] for p in GRID], branch_ref / sink_ref),
-        "delay_supply_pct": max(100.0 * abs(runs[p][1] - delay_ref) / half_period for p in nominal_temp),
-        "delay_temperature_pct": max(100.0 * abs(runs[p][1] - delay_ref) / half_period for p in nominal_vdd),
+        "delay_supply_pct": delay_pct(nominal_temp),
+        "comparator_supply_pct": delay_pct(nominal_temp, 0),
+        "latch_supply_pct": delay_pct(nominal_temp, 1),
+        "delay_temperature_pct": delay_pct(nominal_vdd),
         "temperature_pct": spread_pct([runs[p][0] for p in nominal_vdd], f_ref),
         "supply_temperature_pct": spread_pct([runs[p][0] for p in GRID], f_ref),
-        "loop_delay_ns": 1e9 * delay_ref,
+        "loop_delay_ns": 1e9 * (comparator_ref + latch_ref),
+        "comparator_delay_ns": 1e9 * comparator_ref,
         "code16_error_pct": error_pct(f_ref),
     }
     figures["worst_case_pct"] = figures["supply_temperature_pct"] + figures["quantisation_pct"]
     with (work / "budget.txt").open("w") as report:
         for point in GRID:
-            f, delay = runs[point]
+            f, (comparator, latch) = runs[point]
             sink, branch = dc[point]
-            report.write(f"{point[0]:.2f} V {point[1]:6.1f} C: {f / 1e6:.4f} MHz, loop delay {delay * 1e12:.1f} ps, "
-                         f"sink {sink * 1e6:.4f} uA, branch {branch * 1e6:.4f} uA\n")
+            report.write(f"{point[0]:.2f} V {point[1]:6.1f} C: {f / 1e6:.4f} MHz, comparator {comparator * 1e12:.1f} ps, "
+                         f"latch and phase gate {latch * 1e12:.1f} ps, sink {sink * 1e6:.4f} uA, "
+                         f"branch {branch * 1e6:.4f} uA\n")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     return 0

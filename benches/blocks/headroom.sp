@@ -1,4 +1,4 @@
-headroom block bench: saturation margin of the comparator's and the pin amplifier's tails at 1.08 V
+headroom block bench: saturation margin of the comparator's and the pin amplifier's tails and outputs at 1.08 V
 
 .include $ROOT/build/netlist/wasrel_comp.spice
 
@@ -35,6 +35,8 @@ set num_threads=1
 * operating point's vectors stay in its plot, op1.
 op
 let pin_tail = @n.xamp.xmat.nsg13_lv_pmos[vds] - @n.xamp.xmat.nsg13_lv_pmos[vdss]
+let pin_sink = @n.xamp.xma5.nsg13_lv_nmos[vds] - @n.xamp.xma5.nsg13_lv_nmos[vdss]
+let pin_source = @n.xamp.xma8.nsg13_lv_pmos[vds] - @n.xamp.xma8.nsg13_lv_pmos[vdss]
 let tail_trip = @n.xcomp.xmt.nsg13_lv_pmos[vds] - @n.xcomp.xmt.nsg13_lv_pmos[vdss]
 let tail2_trip = @n.xcomp.xmt2.nsg13_lv_pmos[vds] - @n.xcomp.xmt2.nsg13_lv_pmos[vdss]
 let pin_v = v(iref)
@@ -51,10 +53,15 @@ end
 let comp_tail_margin_mv = 1e3 * tail
 let comp_tail2_margin_mv = 1e3 * tail2
 let pinamp_tail_margin_mv = 1e3 * op1.pin_tail
+let pinamp_output_margin_mv = 1e3 * op1.pin_source
+if op1.pin_sink < op1.pin_source
+  let pinamp_output_margin_mv = 1e3 * op1.pin_sink
+end
 let pin_mv = 1e3 * op1.pin_v
 echo "comp_tail_margin_mv = $&comp_tail_margin_mv"
 echo "comp_tail2_margin_mv = $&comp_tail2_margin_mv"
 echo "pinamp_tail_margin_mv = $&pinamp_tail_margin_mv"
+echo "pinamp_output_margin_mv = $&pinamp_output_margin_mv"
 echo "pin_mv = $&pin_mv"
 .endc
 .end
