@@ -18,7 +18,7 @@ rpor por_src por 1k
 .csparam vhalf={vdd/2}
 .control
 save v(clk) v(clk_raw) v(ready) i(vdd) i(viref) v(xdut.g_a) v(xdut.g_b) v(xdut.xcore.ramp_a) v(xdut.xcore.ramp_b)
-tran 50p 600n
+tran 50p 530n
 
 * CHARGE IN 200 PS AFTER EACH SWITCH CLOSES
 * Taken at the first closing after 450 ns, against the slope between 0.15 and 0.25 V of the same ramp.

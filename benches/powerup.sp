@@ -18,7 +18,7 @@ rpor por_src por 1k
 .control
 * Every node starts at 0 V with the supply, so no operating point is solved.
 save v(clk) v(clk_raw) v(ready)
-tran 50p 1.4u uic
+tran 50p 1.3u uic
 set wr_singlescale
 set wr_vecnames
 wrdata powerup_wave.txt v(clk_raw) v(clk) v(ready)

@@ -34,7 +34,7 @@ cclk clk 0 50f
 
 .control
 save v(clk_raw)
-tran 50p 320n
+tran 50p 300n
 set wr_singlescale
 set wr_vecnames
 wrdata wake_wave.txt v(clk_raw)

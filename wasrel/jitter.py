@@ -178,8 +178,8 @@ def current_deck(head):
 {head}{BENCH}{PARK_B}vga g_a 0 0
 vra r_a 0 0
 vgab gab 0 {{vdd}}
-vsense ramp_a hold 0
-vhold hold 0 dc 0.2 ac 1
+vsense ramp_a held 0
+vhold held 0 dc 0.2 ac 1
 hsense sensed 0 vsense 1
 rsensed sensed 0 1meg
 {MACRO}.control
@@ -205,9 +205,9 @@ vgab gab 0 {{vdd}}
 vgb g_b 0 0
 vrb r_b 0 0
 vgbb gbb 0 {{vdd}}
-vsense_a ramp_a hold 0
-vsense_b ramp_b hold 0
-vhold hold 0 dc 0.2 ac 1
+vsense_a ramp_a held 0
+vsense_b ramp_b held 0
+vhold held 0 dc 0.2 ac 1
 hsense_a sensed_a 0 vsense_a 1
 hsense_b sensed_b 0 vsense_b 1
 rsensed_a sensed_a 0 1meg

@@ -261,8 +261,8 @@ vra r_a 0 0
 vrb r_b 0 0
 vgab gab 0 {vdd}
 vgbb gbb 0 {vdd}
-vsense_a ramp_a hold 0
-vsense_b ramp_b hold 0
+vsense_a ramp_a held 0
+vsense_b ramp_b held 0
 xload_r 0 r 0 0 sg13_lv_nmos w=1.5u l=0.13u
 xload_s 0 s 0 0 sg13_lv_nmos w=1.5u l=0.13u
 """
@@ -274,7 +274,7 @@ def statics_deck(head, vdd, temp, codes):
     """Mirror currents against ramp voltage at each code, and the comparators' trip points."""
     lines = [f"* model: mirror current and trip points, {vdd:g} V, {temp:g} C",
              head, bias_fixture(vdd, temp), "vpd pd 0 0", trim_sources(codes[0], vdd),
-             HELD_RAMPS.replace("{vdd}", f"{vdd:g}"), "vhold hold 0 0.2", HELD_CORE,
+             HELD_RAMPS.replace("{vdd}", f"{vdd:g}"), "vhold held 0 0.2", HELD_CORE,
              ".control", "set num_threads=1", WRITE.strip()]
     for code in codes:
         lines += [f"alter vt{bit} dc {vdd * ((code >> bit) & 1):g}" for bit in range(5)]
@@ -301,7 +301,7 @@ xoutbuf q en clk_raw clk vdd 0 wasrel_outbuf
 .control
 set num_threads=1
 save v(xcore.ramp_a) v(xcore.ramp_b) v(s) v(r) v(g_a) v(g_b)
-tran 10p {stop * 1e9:.3f}n
+tran 25p {stop * 1e9:.3f}n
 {WRITE}wrdata edges.txt v(xcore.ramp_a) v(xcore.ramp_b) v(s) v(r) v(g_a) v(g_b)
 .endc
 .end
@@ -312,7 +312,7 @@ def settle_deck(head, vdd, temp):
     """Mirror current into held ramp a and the start hold after power-down release at 5 ns."""
     return f"""* model: bias settling from power-down release, code 16, {vdd:g} V, {temp:g} C
 {head}{bias_fixture(vdd, temp)}vpd pd 0 pwl(0 {vdd:g} 5n {vdd:g} 5.05n 0)
-{trim_sources(16, vdd)}{HELD_RAMPS.replace("{vdd}", f"{vdd:g}")}vhold hold 0 0.2
+{trim_sources(16, vdd)}{HELD_RAMPS.replace("{vdd}", f"{vdd:g}")}vhold held 0 0.2
 {HELD_CORE}.control
 set num_threads=1
 save i(vsense_a) v(hold)

@@ -9,7 +9,7 @@ import numpy as np
 
 from wasrel.waves import WaveError, average, crossings, edges, read_wrdata, signal
 
-SETTLED_CYCLES = 8      # cycles averaged for the settled period, at the end of the run
+SETTLED_CYCLES = 4      # cycles averaged for the settled period, at the end of the run
 WAKE_TOLERANCE = 0.03   # a cycle within 3% of the settled period counts as woken
 WAKE_REFERENCE_CYCLES = 2   # the wake bench's settled period: its last whole cycles, 4 or more after the start
 

@@ -24,8 +24,8 @@ LOOP_DELAY_GUESS = 1.5e-9   # the drawn core's loop delay at tt, a starting poin
 PICK_VDD, PICK_TEMP = 1.2, 27.0
 SUPPLIES = (1.08, 1.2, 1.32)
 TEMPERATURES = (-40.0, 27.0, 105.0)
-RUN_NS = 200            # five cycles to settle and two to measure at 35 MHz
-MEASURED_CYCLES = 2     # whole cycles at the end of each run
+RUN_NS = 160            # the start and five cycles at 40 MHz: four to settle and one to measure
+MEASURED_CYCLES = 1     # whole cycles at the end of each run
 
 
 class TrimError(Exception):
@@ -140,9 +140,11 @@ vpor por_src 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
 rpor por_src por 1k
 
 * START
-* The operating point is solved with the start hold's capacitor full and the latch's q low, so the bias
-* is settled and the loop starts at once; the first cycles settle the ramps and are not measured.
-.ic v(xdut.xbias.tin)={vdd} v(xdut.q)=0
+* The operating point is solved with the start hold's capacitor at 0.35 V, below its inverter's threshold
+* at every corner, so the bias is on and settled while the ramps sit in reset. The capacitor then charges
+* past the threshold within about 30 ns and the loop starts; the first cycles settle the ramps and are
+* not measured.
+.ic v(xdut.xbias.tin)=0.35
 
 .control
 set num_threads=1
