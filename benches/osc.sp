@@ -4,6 +4,7 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param trim_code=16
+.param stop_ns=530
 .include $ROOT/benches/fixture.spice
 
 * SUPPLY AND PINS
@@ -16,9 +17,10 @@ vpor por_src 0 0
 rpor por_src por 1k
 
 .csparam vhalf={vdd/2}
+.csparam osc_stop={stop_ns * 1e-9}
 .control
 save v(clk) v(clk_raw) v(ready) i(vdd) i(viref) v(xdut.g_a) v(xdut.g_b) v(xdut.xcore.ramp_a) v(xdut.xcore.ramp_b)
-tran 50p 530n
+tran 50p $&osc_stop
 
 * CHARGE IN 200 PS AFTER EACH SWITCH CLOSES
 * Taken at the first closing after 450 ns, against the slope between 0.15 and 0.25 V of the same ramp.

@@ -129,6 +129,10 @@ def deck_text(header, netlist, root, code, vdd, temp, probes=("v(clk_raw)",)):
 .include {root}/spice/wasrel.spice
 .include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
+* 1 TOhm from every node to ground: with mismatch the operating point met a singular matrix at the
+* middle nodes of the comparators' series load resistors and did not converge. The frequency moved by
+* 0.002% with it at tt.
+.option rshunt=1e12
 .param trim_code={code}
 {fixture(root)}
 

@@ -31,3 +31,9 @@ reset and the comparators are clamped, as they are during the hold. That point c
 dynamic gmin stepping, and the capacitor crosses the threshold within about 30 ns. Four cycles then
 settle to 0.007% and one is measured, so a run is 160 ns. Against the runs of 210 ns and two measured
 cycles, the frequency at every point of the ss_cold grid moved by at most 0.003%.
+
+Over the four mismatch samples at ss_cold that make crossings runs, two samples still failed: their
+operating point met the singular matrix at the middle nodes of the comparators' series load resistors
+(rppd bars in series) and neither gmin nor source stepping converged. Each trim deck now sets
+rshunt to 1 TOhm, a path to ground of 1 pA a volt at every node. The failing sample then converged by
+dynamic gmin stepping, and at tt the frequency moved by 0.002% with it.
