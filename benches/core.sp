@@ -55,29 +55,15 @@ XIgbb gbb g_b vdd_bench 0 sg13g2_inv_2
 Xcore vbp vbpc t0 t0 t0 t0 t4 vref g_a r_a g_b r_b gab gbb s r pd holdb vdd 0 wasrel_core
 Xload s r pd q_load ga_load ra_load gb_load rb_load gab_load gbb_load vdd 0 wasrel_latch
 
-.csparam vhalf={vdd/2}
 .control
 set num_threads=1
 save v(g_a) v(g_b) v(xcore.ramp_a) v(xcore.ramp_b)
 tran 50p 225n
-
 * CHARGE IN 200 PS AFTER EACH SWITCH CLOSES
-* At the third closing of each ramp, against the slope between 0.15 and 0.25 V of the same ramp.
-meas tran close_a when v(g_a)=$&vhalf fall=3
-let close_a_late = close_a + 200p
-meas tran start_a find v(xcore.ramp_a) at=$&close_a
-meas tran end_a find v(xcore.ramp_a) at=$&close_a_late
-meas tran low_a when v(xcore.ramp_a)=0.15 rise=1 td=$&close_a
-meas tran high_a when v(xcore.ramp_a)=0.25 rise=1 td=$&close_a
-let ratio_a = (end_a - start_a) / (0.1 / (high_a - low_a) * 200p)
-meas tran close_b when v(g_b)=$&vhalf fall=3
-let close_b_late = close_b + 200p
-meas tran start_b find v(xcore.ramp_b) at=$&close_b
-meas tran end_b find v(xcore.ramp_b) at=$&close_b_late
-meas tran low_b when v(xcore.ramp_b)=0.15 rise=1 td=$&close_b
-meas tran high_b when v(xcore.ramp_b)=0.25 rise=1 td=$&close_b
-let ratio_b = (end_b - start_b) / (0.1 / (high_b - low_b) * 200p)
-echo "charge_ratio = $&ratio_a"
-echo "charge_ratio = $&ratio_b"
+* Taken by the post script wasrel.core_charge at the third closing of each ramp, against the slope between
+* 0.15 and 0.25 V of the same ramp (doc/failures/charge-measure.rst).
+set wr_singlescale
+set wr_vecnames
+wrdata core_wave.txt v(g_a) v(g_b) v(xcore.ramp_a) v(xcore.ramp_b)
 .endc
 .end

@@ -16,34 +16,19 @@ rpd pd_src pd 1k
 vpor por_src 0 0
 rpor por_src por 1k
 
-.csparam vhalf={vdd/2}
 .csparam osc_stop={stop_ns * 1e-9}
 .control
 save v(clk) v(clk_raw) v(ready) i(vdd) i(viref) v(xdut.g_a) v(xdut.g_b) v(xdut.xcore.ramp_a) v(xdut.xcore.ramp_b)
-tran 50p $&osc_stop
+* Steps of at most 200 ps. Every figure, the charge in 200 ps included, is taken by the post script from
+* the points the run writes; against 50 ps they moved by at most 0.005%, and the charge figure by 0.0002
+* (doc/ci-time.rst, doc/failures/charge-measure.rst).
+tran 50p $&osc_stop 0 200p
 
-* CHARGE IN 200 PS AFTER EACH SWITCH CLOSES
-* Taken at the first closing after 450 ns, against the slope between 0.15 and 0.25 V of the same ramp.
-meas tran close_a when v(xdut.g_a)=$&vhalf fall=1 td=450n
-let close_a_late = close_a + 200p
-meas tran start_a find v(xdut.xcore.ramp_a) at=$&close_a
-meas tran end_a find v(xdut.xcore.ramp_a) at=$&close_a_late
-meas tran low_a when v(xdut.xcore.ramp_a)=0.15 rise=1 td=$&close_a
-meas tran high_a when v(xdut.xcore.ramp_a)=0.25 rise=1 td=$&close_a
-let ratio_a = (end_a - start_a) / (0.1 / (high_a - low_a) * 200p)
-meas tran close_b when v(xdut.g_b)=$&vhalf fall=1 td=450n
-let close_b_late = close_b + 200p
-meas tran start_b find v(xdut.xcore.ramp_b) at=$&close_b
-meas tran end_b find v(xdut.xcore.ramp_b) at=$&close_b_late
-meas tran low_b when v(xdut.xcore.ramp_b)=0.15 rise=1 td=$&close_b
-meas tran high_b when v(xdut.xcore.ramp_b)=0.25 rise=1 td=$&close_b
-let ratio_b = (end_b - start_b) / (0.1 / (high_b - low_b) * 200p)
-echo "charge_ratio = $&ratio_a"
-echo "charge_ratio = $&ratio_b"
-
-* EDGES AND CURRENTS FOR THE POST SCRIPT
+* EDGES, CURRENTS AND RAMPS FOR THE POST SCRIPT
+* The charge figure is the post script's: each ramp's first closing after 450 ns, the charge in the 200 ps
+* after it against the slope between 0.15 and 0.25 V of the same ramp.
 set wr_singlescale
 set wr_vecnames
-wrdata osc_wave.txt v(clk_raw) v(clk) v(ready) i(vdd) i(viref)
+wrdata osc_wave.txt v(clk_raw) v(clk) v(ready) i(vdd) i(viref) v(xdut.g_a) v(xdut.g_b) v(xdut.xcore.ramp_a) v(xdut.xcore.ramp_b)
 .endc
 .end

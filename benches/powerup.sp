@@ -18,7 +18,8 @@ rpor por_src por 1k
 .control
 * Every node starts at 0 V with the supply, so no operating point is solved.
 save v(clk) v(clk_raw) v(ready)
-tran 50p 1.3u uic
+* Steps of at most 200 ps (doc/ci-time.rst has the figures against 50 ps).
+tran 50p 1.3u 0 200p uic
 set wr_singlescale
 set wr_vecnames
 wrdata powerup_wave.txt v(clk_raw) v(clk) v(ready)

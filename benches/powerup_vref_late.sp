@@ -19,7 +19,8 @@ rpor por_src por 1k
 * The fixture's vref source is held at 0 V until 1.5 us.
 alter @vvref[pwl] = [ 0 0 1.5u 0 1.55u 0.4 ]
 save v(clk) v(clk_raw) v(ready) v(vref)
-tran 50p 2u uic
+* Steps of at most 200 ps, as in the powerup bench.
+tran 50p 2u 0 200p uic
 set wr_singlescale
 set wr_vecnames
 wrdata powerup_wave.txt v(clk_raw) v(clk) v(ready)

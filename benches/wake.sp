@@ -34,7 +34,8 @@ cclk clk 0 50f
 
 .control
 save v(clk_raw)
-tran 50p 300n
+* Steps of at most 200 ps: the figure moved by 0.0003 points against 50 ps (doc/ci-time.rst).
+tran 50p 300n 0 200p
 set wr_singlescale
 set wr_vecnames
 wrdata wake_wave.txt v(clk_raw)

@@ -6,13 +6,17 @@ specification added two cases later. The first cut on transistors was then read 
 reads it (F1 to F5). The change that closed the frequency error (the iref pin held at vref by a new
 loop, a cascoded mirror reference, a wider charge switch with a dummy, faster phase gates) was
 reviewed by hand calculation before it was built, by a reviewer who had no part in it, with the
-specification and the architecture; its findings are S1 and M1 to M7. The model, the counter's
-benches and flow and the datasheet add no loop, branch or block, and were not reviewed by hand; the
-discharge NMOS went from 2.76 to 2.88 um under M5. The table keeps each finding
-that held, its failing case, its severity, what was done about it and what covers it now. Figures
-are from the drawn and extracted core with the other cells as schematics, in the run of
-signoff run signoff/wasrel.toml recorded by make record in runs/signoff_run.txt and
-runs/signoff_figures.txt, unless a row names another run.
+specification and the architecture; its findings are S1 and M1 to M7. The model, the counter's benches
+and flow and the datasheet add no loop, branch or block, and were not reviewed by hand; the discharge
+NMOS went from 2.76 to 2.88 um under M5. The drawn core was then read again (D1 to D6). The repair
+that followed (a comparator on mirrored currents in every stage, the pin amplifier's tail at half the
+density, a start hold in the bias cell) was reviewed by hand calculation before it was built, by a
+reviewer who had no part in it, with the specification and the architecture; its findings are C1 to C3
+and T1 and T2. Of the review of the repaired comparator, E6 (the CI time) is covered here; E1 to E5
+and E7 belong to later work. The table keeps each finding that held, its failing case, its severity,
+what was done about it and what covers it now. Figures are from the drawn and extracted core with the
+other cells as schematics, in the run of signoff run signoff/wasrel.toml recorded by make record in
+runs/signoff_run.txt and runs/signoff_figures.txt, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -27,92 +31,94 @@ runs/signoff_figures.txt, unless a row names another run.
      - A switch node parked at 0 V must be lifted by the mirror before the charge switch conducts,
        taking 3 to 6 fC of the 7.6 fC that 200 ps of ramp current delivers; charge ratio 0.2 to 0.6.
      - serious
-     - A diode-connected discharge NMOS on a switch NMOS parks the node near V_on. Parked at V_on
-       the ratio was still 0.56 (doc/failures/charge-ratio-park.rst), so the diode parks the node
-       about 80 mV above its mid-ramp level, which cancels the gate kick.
-     - osc.charge_ratio, both ramps, every corner (row charge): 0.753 to 0.999, and 0.782 to
-       1.003 over the 16 mismatch samples at tt. The drawn core alone (row core_charge of
-       signoff/wasrel_core.toml, runs/signoff_core_run.txt): 1.045 to 1.177. The planted fault
-       that removes both discharge NMOS devices from the schematic and the layout is caught by
-       core_charge. The codes 0 and 31 run (make charge-codes) was recorded for the first cut only and
-       has not been repeated on the drawn core.
+     - A diode-connected discharge NMOS on a switch NMOS parks the node near V_on. Parked at V_on the
+       ratio was still 0.56 (doc/failures/charge-ratio-park.rst), so the diode parks the node about 80
+       mV above its mid-ramp level, which cancels the gate kick.
+     - osc.charge_ratio, both ramps, every corner (row charge): 0.932 to 1.026, and 0.857 to 1.092 over
+       the 16 mismatch samples at tt. The drawn core alone (row core_charge of signoff/wasrel_core.toml,
+       runs/signoff_core_run.txt): 0.976 to 1.166. Both benches take the figure in their post scripts
+       since the CI-time work (doc/failures/charge-measure.rst). The planted fault that removes both
+       discharge NMOS devices from the schematic and the layout is caught by core_charge. Codes 0 and 31
+       are in D6.
    * - R2
      - In power-down the bench's sink keeps pulling 10 uA and drives an open iref pin negative
        until a junction breaks down, drawing about 9 uA from vdd.
      - serious
      - A series NMOS disconnects the pin and an NMOS on pd clamps it to vss, so the sink draws
        from vss. The bench sinks through a kit NMOS mirror with 10 MOhm beside it.
-     - pd.idd_ua at ff_hot (row idd_pd): 1.03 uA (the pin follower's leakage, M4); pd.iref_pin_mv
-       0.23 mV; osc.iref_ua at every corner: 9.98 uA at tt, 9.77 at ss_cold, 10.17 at ff_hot.
+     - pd.idd_ua at ff_hot (row idd_pd): 1.16 uA (the pin follower's leakage, M4); pd.iref_pin_mv
+       0.23 mV; osc.iref_ua at every corner: 9.99 uA at tt, 9.78 at ss_cold, 10.18 at ff_hot.
    * - R3
      - A 32-cycle count with a first edge after 110 ns ends the first clk cycle near 780 ns.
      - serious
      - The counter counts 8 cycles (parameter CYCLES) and wake_ns is taken on clk.
-     - osc.wake_ns at every corner (row wake): 225.5 to 302.8 ns.
+     - osc.wake_ns at every corner (row wake): 294.6 to 396.7 ns, with the start hold of D1.
    * - R4
      - At ss_cold a series PMOS and a stacked cascode diode leave the reference diode about 5 uA
        and put the cascode gate near -0.05 V; about 23 MHz at code 16.
      - serious
      - Series NMOS in the reference path, the cascode bias from its own replica diode and
        resistor, and a headroom check at ss_cold that includes V_on.
-     - osc.freq_mhz at ss_cold (row function_corners): 42.72 MHz against at least 40; osc.iref_ua at every corner.
+     - osc.freq_mhz at ss_cold (row function_corners): 43.02 MHz against at least 40; osc.iref_ua at
+       every corner.
    * - R5
      - A slow first comparator stage makes the loop delay 0.8 to 1 ns, so mid code lands near
        45.9 MHz and the delay's drift takes 2% of the frequency budget.
      - serious
      - The loop delay came out at 1.26 ns at tt (doc/failures/loop-delay.rst), and the ramp
-       capacitors are sized from it, so code 16 sits at 48 MHz at tt. The delay's supply
-       dependence is not closed yet (doc/failures/supply-sensitivity.rst).
-     - osc.freq_mhz at tt (row function_tt): 47.80 MHz. trim.freq_error_pct (row freq_error):
-       1.45 to 1.73%.
+       capacitors are sized from it, so code 16 sits at 48 MHz at tt; with the comparator of D3
+       the loop delay is 1.29 ns at tt and the capacitors are 23.15 um. Its supply dependence was
+       closed by the comparator of D2 and D3 (doc/frequency-budget.rst).
+     - osc.freq_mhz at tt (row function_tt): 47.97 MHz. trim.freq_error_pct (row freq_error):
+       0.31 to 0.73%.
    * - R6
      - Comparator noise of about 0.8 mV makes 28 ps of period jitter at 25 uA.
      - minor
      - Budget corrected; the comparator's resistor-loaded first stage has a gain near 6.4.
-     - jitter.period_jitter_ps at tt (row jitter): 19.87 ps on the extracted core (comparator 3.5,
-       ramp current 13.5, reset 1.6) and 22.29 ps on the schematic, an estimate from .noise.
+     - jitter.period_jitter_ps at tt (row jitter): 22.77 ps on the extracted core (comparator 5.5,
+       ramp current 11.6, reset 1.7 a half period, the common current noise added linearly, D4)
+       and 23.67 ps on the schematic, an estimate from .noise.
    * - R7
      - Half a trim step at code 8 is 0.74%, and the loop delay grows by more than 0.1 ns at 105 C
        and 1.08 V.
      - minor
      - Budget corrected.
-     - trim.freq_error_pct: 1.45 to 1.73%; the trimmed codes are 16, 25 and 8 at tt, ss_cold and
+     - trim.freq_error_pct: 0.31 to 0.73%; the trimmed codes are 16, 26 and 7 at tt, ss_cold and
        ff_hot. The model's steps (project rows trim_step_largest and trim_step_smallest): 0.95 to
-       1.50% at every corner.
+       1.49% at every corner.
    * - R8
      - pd rising 1 ns after a clk_raw edge leaves a 1.1 ns pulse on clk.
      - minor
      - No fix: the SoC moves its clock off clk before it raises pd, as the README says.
-     - make pd-entry (runs/pd_entry.txt): a kit flip-flop and three delay gates raise pd 1.21 to
-       1.89 ns after a clk_raw edge, and the clk pulse in flight is cut to 1.38 ns at ff_hot,
-       1.66 ns at tt and 2.27 ns at ss_cold; clk and clk_raw then stay low.
+     - make pd-entry (runs/pd_entry.txt): a kit flip-flop and three delay gates raise pd 1.18 to
+       1.83 ns after a clk_raw edge, and the clk pulse in flight is cut to 1.33 ns at ff_hot,
+       1.59 ns at tt and 2.17 ns at ss_cold; clk and clk_raw then stay low.
    * - R9
      - Counted from the start of a 1 us supply ramp, start_ns cannot meet 500 ns.
      - minor
      - Counted from vdd reaching 1.08 V, on clk_raw.
-     - powerup.start_ns at every corner (row startup): 29.8 to 36.1 ns.
+     - powerup.start_ns at every corner (row startup): 26.6 to 44.7 ns.
    * - Second review, case 1
      - Power-down clamps that leave a comparator's first stage at its fired level let the second
        stage's load pull S or R high on release before the first stage recovers; with mismatch
        between the comparators that is a runt on clk_raw that the counter counts.
      - serious
-     - Every clamped comparator node rests at its not-fired level: x (the common-source output)
-       is clamped to vss and the pull-up mirror's gate to vdd. The resistor-loaded first stage
-       rests at vss with no current; its only path toward fired is through the reference side,
-       which the pair keeps off while the ramp sits at 0 V.
+     - Every clamped comparator node rests at its not-fired level. In the comparator of D3 the
+       node x, which falls at the decision, and the gate of its pull-up mirror are held at vdd
+       by holdb, and holdb rises only when the start hold of D1 ends, once the first stage has
+       its level with the ramp at 0 V.
      - The comparator's block bench comp (benches/blocks/wasrel_comp.sp) releases pd with the
-       ramp at 0 V while vbp settles over 100 ns; project row comp_wake_peak (at most 100 mV):
-       0.095 to 0.124 mV, on the comparator's schematic.
-       osc.min_pulse_pct is also held over the 16-sample mismatch run (project row
-       wake_min_pulse_mismatch): at least 44.14%.
+       ramp at 0 V and holdb 100 ns later, while vbp settles; project row comp_wake_peak (at most
+       100 mV): 1.26 to 2.26 mV, on the comparator's schematic. osc.min_pulse_pct is also held
+       over the 16-sample mismatch run (project row wake_min_pulse_mismatch): at least 48.68%.
    * - Second review, case 2
      - With pd low through a supply ramp the counter's flops have no reset, so en and ready can
        come up high and pass unsettled cycles at once.
      - serious
      - The counter takes a power-on reset input (por) from the SoC, ORed with pd. The powerup
        bench drives en from the co-simulated counter and releases por 20 ns after the ramp ends.
-     - Project rows powerup_hold (powerup.held_cycles at least 8): 8 at every corner; powerup_no_early_clk
-       (no clk edge before por is released) and powerup_ready, at every corner.
+     - Project rows powerup_hold (powerup.held_cycles at least 8): 8 at every corner;
+       powerup_no_early_clk (no clk edge before por is released) and powerup_ready, at every corner.
    * - F1
      - The iref pin sat one diode and one series NMOS below vdd, so the bench's sink (about 0.3 MOhm
        at 10 uA) changed its current with the supply: 45.52 MHz at 1.08 V and 50.14 MHz at 1.32 V
@@ -122,9 +128,8 @@ runs/signoff_figures.txt, unless a row names another run.
        does not follow vdd and leaves the sink about 0.39 V. The loop delay's supply coefficient
        was cut (faster phase gates, a low-tripping first inverter in the comparator), and the
        frequency budget is measured per source (doc/frequency-budget.rst).
-     - trim.freq_error_pct (row freq_error): 1.52% at tt, 1.73% at ss_cold, 1.45% at ff_hot.
-       pinloop.pin_mv (row pin_voltage): 387.6 to 393.9 mV. The stretch row (1.5%) is missed at
-       tt and ss_cold.
+     - trim.freq_error_pct (row freq_error): 0.31% at tt, 0.73% at ss_cold, 0.64% at ff_hot, and
+       the stretch row (1.5%) is met. pinloop.pin_mv (row pin_voltage): 390.2 to 398.9 mV.
    * - F2
      - The switch node reached 0.86 V at ss_cold, 1.08 V, leaving the mirror's base and cascode
        0.22 V; vbpc was only 0.13 V below vbp.
@@ -133,8 +138,8 @@ runs/signoff_figures.txt, unless a row names another run.
        like the outputs, and vbpc comes from a PMOS diode that tracks the bases' saturation
        voltage (M2).
      - mirror.top_ratio at 1.08 V at every corner (project row mirror_top, at least 0.99): 0.9995
-       to 0.9997 at a highest switch-node voltage of 0.56 to 0.70 V on the extracted core, and
-       at least 0.9994 at the crossings (runs/crossings.txt).
+       to 0.9997 at a highest switch-node voltage of 0.54 to 0.70 V on the extracted core, and
+       at least 0.9995 at the crossings (runs/crossings.txt).
    * - F3
      - The frequency trim reaches less far up than the current trim; at ss_cold code 31 gave only
        47.47 MHz at 1.08 V and -40 C.
@@ -142,9 +147,9 @@ runs/signoff_figures.txt, unless a row names another run.
      - The shorter loop delay widens the reach. The trim search over four mismatch seeds at
        ss_cold is recorded by make crossings in runs/crossings.txt, and the reach at every corner
        by the model (make model-record, runs/model.txt, and the datasheet's trim table).
-     - trim.trim_code at ss_cold (row freq_error): 25 of 31; codes 23 to 25 and 1.73 to 2.54%
-       over the four seeds. In the model at ss_cold, 1.2 V and 27 C, code 31 gives 51.01 MHz
-       (+6.3%).
+     - trim.trim_code at ss_cold (row freq_error): 26 of 31; codes 24 to 26 and 0.49 to 0.82%
+       over the four seeds. In the model at ss_cold, 1.2 V and 27 C, code 31 gives 50.34 MHz
+       (+4.9%).
    * - F4
      - The leaf schematics were columns of devices joined by labels.
      - minor
@@ -159,7 +164,7 @@ runs/signoff_figures.txt, unless a row names another run.
      - The mirror dominated the jitter estimate (16.2 of 25.1 ps).
      - minor
      - No change of its own; the extracted ramp current term is 13.5 ps.
-     - jitter.current_ps: 13.51 ps at tt.
+     - jitter.current_ps: 11.57 ps at tt, of which 9.63 ps common to both branches (D4).
    * - S1
      - With both comparators high and pd low, the first candidate's phase gates (g_b = NOT[(r OR
        qb) AND rbb AND pdb]) held both switches closed and both resets released, a stable state
@@ -167,8 +172,8 @@ runs/signoff_figures.txt, unless a row names another run.
      - serious
      - The early-start term is qualified by the other comparator being low: g_b = NOT[(qb OR
        (r AND sn)) AND rbb AND pdb], g_a likewise. The datasheet must ask for vref to be valid
-       before pd is released (doc/datasheet.md). The powerup run with vref late was not built, because a 3 us
-       whole-oscillator run on the extracted core takes about 18 minutes a corner.
+       before pd is released (doc/datasheet.md). The powerup run with vref late is recorded by make
+       vref-late (D6).
      - latch bench from every node at 0 V with both comparator outputs high (project rows
        latch_both_fired_open and latch_both_fired_reset): 0 closed switches and 0 released resets
        at every corner. The candidate's gates, run through the same deck in a scratch folder,
@@ -180,9 +185,8 @@ runs/signoff_figures.txt, unless a row names another run.
      - vbpc is pulled to vss in power-down and its PMOS diode opened, so the reference restarts
        as a plain diode. The charge that the pin's wiring takes on release still lifts the
        reference current at ss_cold.
-     - pinloop.overshoot_pct (project row pin_loop_overshoot, at most 25%): 0.1 to 23.4% with
-       0.2 pF on the pin. osc.min_pulse_pct (row wake_min_pulse): 41.69% at ss_cold, the thinnest
-       margin of the macro.
+     - pinloop.overshoot_pct (project row pin_loop_overshoot, at most 25%): 0.0 to 9.8% with
+       0.2 pF on the pin. The first pulse after release is held by the start hold (D1).
    * - M2
      - vbpc from rhigh times current put the bases below their saturation voltage at tt, ff_hot
        and ss at 105 C (-40 to -94 mV).
@@ -195,14 +199,15 @@ runs/signoff_figures.txt, unless a row names another run.
        ss_cold, and the phase margin at ff_hot was about 50 degrees with 0.5 pF on the pin.
      - minor
      - Tail 16u/1u, pair 8u/0.5u, NMOS mirrors 4u/2u (doc/failures/pin-amplifier-headroom.rst),
-       output capacitor 0.6 pF. The datasheet allows 0.2 pF on the pin.
+       output capacitor 0.6 pF; since D2 and T1 tail 32u/1u, pair 24u/0.5u in its own well,
+       mirrors 4u/1u and 0.94 pF. The datasheet allows 0.2 pF on the pin.
      - pinloop at every corner (rows pin_loop_phase_margin, pin_loop_gain, pin_loop_startup):
-       58.3 to 74.3 degrees, 25.1 to 28.4 dB, settled in 82 to 137 ns.
+       62.0 to 76.6 degrees, 28.6 to 30.1 dB, settled in 118 to 182 ns.
    * - M4
      - MSER leaked 0.69 uA in power-down at ff_hot.
      - minor
      - MSER halved to 10u/0.5u.
-     - pd.idd_ua at ff_hot (row idd_pd): 1.03 uA.
+     - pd.idd_ua at ff_hot (row idd_pd): 1.16 uA.
    * - M5
      - The charge ratio rested on two cancelling charges of 6 to 8 fC, each fF on the switch node
        moving it by about 0.02.
@@ -211,22 +216,155 @@ runs/signoff_figures.txt, unless a row names another run.
        discharge NMOS was widened to park near the switch's conducting level. On the extracted
        core the switch node carries about 120 fF and the ratio depends on the relation of the two
        gate edges (doc/failures/charge-ratio-extracted.rst).
-     - row charge (0.753 to 0.999) and row core_charge (1.045 to 1.177). The core bench missed
+     - row charge (0.932 to 1.026) and row core_charge (0.976 to 1.166). The core bench missed
        at ff, 1.08 V, 105 C with 1.327; after the attempts recorded in
-       doc/failures/charge-ratio-extracted.rst the discharge NMOS is 2.88 um, and at the
-       crossings (runs/crossings.txt) the whole oscillator gives 0.751 to 1.051 and the core
-       bench 1.018 to 1.286. Both margins are thin.
+       doc/failures/charge-ratio-extracted.rst the discharge NMOS is 2.88 um. With the comparator
+       of D3 the whole oscillator fell at ss_cold and the dummies' driver was weakened
+       (doc/failures/charge-ratio-comparator.rst); at the crossings (runs/crossings.txt) the
+       whole oscillator gives 0.933 to 1.138 and the core bench 0.962 to 1.269, 0.031 under the
+       limit at ff, 1.08 V, 105 C.
    * - M6
      - With 0.5 pF on the pin, the amplifier's noise reaches the mirror; the jitter bench had
        about 10 fF there.
      - minor
      - The jitter bench's pin carries 0.2 pF, the datasheet's limit, with the amplifier in the loop.
-     - jitter.period_jitter_ps: 19.87 ps.
+     - jitter.period_jitter_ps: 22.77 ps.
    * - M7
      - The plan's own figures overran the loop-delay, temperature and mirror lines of the budget.
      - minor
      - The budget is restated per corner from block runs (doc/frequency-budget.rst).
      - make budget, recorded in runs/budget.txt.
+   * - D1
+     - The first high pulse on clk_raw after release was 41.7% of the settled period at ss_cold
+       (40.5% at ss with bcs passives), and the mismatch run that could take it under 40% was held
+       at tt only. In power-down vbp rests at vdd and vbpc at vss; after release the pin loop
+       starts late and the mirror current overshoots, so the first ramp charged about 22% fast.
+       The earlier cause recorded here (charge taken by the pin's wiring) was wrong: the osc bench
+       has no pin wiring, and 0.2 pF on the pin moved the figure by 0.1 point.
+     - serious
+     - A start hold in the bias cell: 1 uA from vbp fills a 9 um cap_cmim, and until it crosses an
+       inverter's threshold, hold keeps the latch in its power-down state (both switches open, both
+       ramps in reset) and holdb clamps both comparators at not-fired. The current starts only with the
+       bias, so the hold ends 60 to 70 ns after the mirror current does, once it has settled.
+     - osc.min_pulse_pct (rows wake_min_pulse and project row wake_min_pulse_margin, at least 44%):
+       49.04 to 49.58% over the three corners, 48.86 to 49.64% at the crossings (runs/crossings.txt).
+       Over 16 mismatch samples: 48.68 to 49.71% at tt on the osc bench (project row
+       wake_min_pulse_mismatch) and 48.42 to 49.46% at ss_cold on the wake bench, a 300 ns deck of the
+       first cycles (project row wake_min_pulse_cold_mismatch). osc.wake_ns (row wake): 294.6 to 396.7
+       ns, against 225.5 to 302.8 ns before the hold.
+   * - D2
+     - At ss_cold, 1.08 V, with both inputs at 0.4 V the comparator's tail (24u/0.5u) had Vsd of 0.131
+       V against a saturation voltage of 0.134 V, and the pin amplifier's tail 0.142 V against 0.145 V;
+       the loop delay moved by 1.81% of the half period over the supply.
+     - serious
+     - Comparator tail at the reference's length (40u/1u) and an input pair of 40u/0.25u in its own
+       well, so the pair's source sits 0.49 V above its gates. Pin amplifier: pair 24u/0.5u in its own
+       well, tail and bias diode at half the density (32u/1u, 4u/1u).
+     - Project rows on headroom.*_margin_mv at 1.08 V at every corner (at least 40 mV for the tails, 20
+       mV for the pin amplifier's output branch): comparator first tail 61.4 to 216.9 mV, second tail
+       93.6 to 332.1 mV, pin amplifier tail 89.4 to 111.6 mV, output branch 66.4 to 96.5 mV. The loop
+       delay's supply term fell to 0.58, 0.72 and 0.43% of the half period at tt, ss_cold and ff_hot, of
+       which the comparator is 0.13, 0.18 and 0.04% (runs/budget.txt, doc/frequency-budget.rst).
+   * - D3
+     - The comparator's second stage took its gate from the resistor-loaded first stage, so its current
+       followed the resistors and the NMOS threshold: 44.5 to 144.5 uA and 0.72 to 1.51 ns across the
+       crossings, and 539 uA for the macro at ff with wcs passives.
+     - serious
+     - Every stage runs on a copy of vbp: the resistor-loaded first stage (rppd, gain near 6) on its
+       tail, a second PMOS pair on a tail of its own with NMOS diode loads, and a push-pull node x that
+       falls at the decision (three times the second stage's current) into one inverter with a strong
+       PMOS, which answers one threshold below vdd. doc/failures/ comparator-supply.rst has the
+       candidates that were dropped.
+     - Project rows comp_current (at most 100 uA) and comp_delay (at most 1000 ps) on the comparator's
+       block bench: 69.3 to 75.8 uA and 406 to 789 ps over the three corners, 67.3 to 76.8 uA and 376 to
+       789 ps at the crossings (runs/crossings.txt). The macro draws 352.9 uA at tt, 304.8 at ss_cold
+       and 441.1 at ff_hot at the three corners and 382.7 uA at ff with wcs passives
+       (runs/crossings.txt).
+   * - D4
+     - The jitter bench added the two half periods in quadrature, although the noise of the shared
+       reference path moves both the same way below 1/T.
+     - serious
+     - A .noise run on the difference of the two branch currents gives the branch-own part; the
+       rest is common and is added linearly over the two halves, an upper bound above 1/T.
+     - jitter.period_jitter_ps and period_jitter_schematic_ps (rows jitter and jitter_schematic):
+       22.77 and 23.67 ps at tt; the 20 ps stretch row is missed.
+   * - D5
+     - The binary legs are not centred on the base in the mirror array, and the extracted core
+       puts 123.2 fF on ia and 108.8 fF on ib (2.17 fF between them).
+     - minor
+     - Not done here: it is due at the next redraw of the mirror array. The mismatch between ia
+       and ib shows as ramp a's charge ratio reading 0.05 to 0.07 below ramp b's in both the osc
+       and the core bench.
+     - The trim steps (rows trim_step_largest, trim_step_smallest) and the extracted capacitances
+       above, read from the extracted core of the recorded run.
+   * - D6
+     - The charge ratio at codes 0 and 31 was never run on the drawn core, and the supply ramp
+       with vref late (S1) was never run.
+     - minor
+     - make charge-codes at every corner: code 0 read 0.557 at ss_cold. The charge switch conducts
+       only once g_a is within about 0.18 V of vss, and the latch's three-high pull-down took 68 ps
+       of the 200 ps window to get there. Its stacks are 7.5u instead of 3u
+       (doc/failures/charge-ratio-codes.rst, with the attempts).
+     - make charge-codes (runs/charge_codes.txt): 0.790 to 0.907 at code 0 and 1.012 to 1.107 at code 31
+       over the three corners (lowest at ss_cold, code 0), and 0.984 to 1.225 at ff, 1.08 V, 105 C,
+       within 0.7 to 1.3 everywhere. make vref-late (runs/powerup_vref_late.txt): with vref held at 0 V
+       until 1.5 us, clk_raw settles 90.7, 115.9 and 91.4 ns after vref arrives at tt, ss_cold and
+       ff_hot, with 8 held cycles, no clk edge before por is released and ready high.
+   * - C1
+     - The 3:1 ratio at node x makes the comparator fire 9 to 29 mV below vref, and this early
+       trip grows by 8 to 15 mV from -40 to 105 C, 1.7 to 3.1% of the half period. It offsets
+       other terms, and its spread over mismatch (0.33 to 0.53% of frequency, 1 sigma, by hand)
+       is not trimmed.
+     - minor
+     - Kept. Larger mirrors and the balanced ratio were run in the whole oscillator on schematics
+       and moved the frequency more over supply and temperature (0.90 to 0.94% and 1.51 to
+       1.96% against 0.40 to 0.56%); over four mismatch seeds the chosen sizes moved the
+       frequency by up to 0.5% from -40 to 105 C (doc/failures/comparator-supply.rst).
+     - freq_error at every corner (row freq_error and its stretch row): 0.31, 0.73 and 0.64% at
+       tt, ss_cold and ff_hot; the trim search over four mismatch seeds at ss_cold: codes 24 to 26,
+       0.49 to 0.82% after trim (make crossings, runs/crossings.txt).
+   * - C2
+     - At the trip point the second pair's M3 is out of saturation at tt (Vsd 0.135 V against
+       0.164 V) and ff_hot (0.085 against 0.199 V), which lowers the second stage's gain.
+     - minor
+     - Kept, with C1: the wider diode loads that cure it slowed the comparator to 1.1 ns and
+       doubled the frequency's spread over supply and temperature in the same runs.
+     - comp_delay and comp_current at every corner and at the crossings, as in D3.
+   * - C3
+     - The comparator's tails use 2 um fingers against MREF's 0.5 um, so the first tail is 3.2 to
+       3.7 times MREF's current, not 4, and moves by 15% with process.
+     - minor
+     - Kept: 0.5 um fingers would add 180 transistors to the extracted core, about a quarter more
+       processor time in every run on it. The tail current is a per-corner constant that the
+       trim takes up.
+     - comp_current, and the comparator's share of the budget's delay terms.
+   * - T1
+     - With the wider pin-amplifier pair and 0.6 pF on its output, the pin loop's phase margin
+       at ff_hot would fall to about 31 degrees with 0.2 pF on iref (by hand).
+     - serious
+     - The amplifier's NMOS mirrors at 4u/1u (from 4u/2u), its PMOS mirror at 4u/1u and the
+       output capacitor at 25 um (0.94 pF).
+     - pinloop with 0.2 pF on iref (rows pin_loop_phase_margin, pin_loop_startup,
+       pin_loop_overshoot): 62.0 to 76.6 degrees, settled in 118 to 182 ns, overshoot 0.0 to 9.8%.
+   * - T2
+     - MA8 and MA5, the pin amplifier's output branch, sat below saturation at ss with bcs
+       passives and at ff, 1.08 V, 105 C, and the margin row covered the tails only.
+     - minor
+     - MA5 to MA8 as in T1; the headroom bench prints the lesser margin of MA5 and MA8.
+     - Project row pinamp_output_margin (at least 20 mV): 66.4 to 96.5 mV.
+   * - E6
+     - A clean-clone CI of 31d8da4 took 177 CPU-minutes against 150, and a recorded sign-off after the
+       latch change lost the trim bench at ss_cold and ff_hot to signoff's 30-minute time-out.
+     - serious
+     - The time-outs were operating points that did not converge with the 1 TOhm shunt (two grid
+       points at ss_cold): each trim and model run now starts from a seed run with 1 GOhm
+       (doc/failures/trim-start.rst). The whole-oscillator decks take steps of at most 200 ps,
+       the charge figure comes from the post scripts (doc/failures/charge-measure.rst), and the
+       planted fault on the mirror legs reruns its row at tt alone (doc/ci-time.rst, with the
+       figures before and after each change).
+     - make record (runs/cpu_wasrel.txt, runs/cpu_wasrel_core.txt): 115.8 and 6.1 CPU-minutes,
+       the longest command 8.8 minutes of one core (trim at ff_hot). .ci/run prints the whole
+       check's wall and processor time.
 
 Findings found sound in the plan (the frequency equation and trim reach, the latch polarity and
 release order, the charge switch staying off when its source and drain swap, the leakage of the

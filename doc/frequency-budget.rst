@@ -2,10 +2,11 @@ Frequency error budget
 ======================
 
 The frequency after trim must stay within 3% of 48 MHz over 1.08 to 1.32 V and -40 to 105 C at each
-process corner, with the code picked at 1.2 V and 27 C; the architecture aims at 2.75%. Each source
-below is measured at each corner by its own short run on the extracted core, by `make budget`
-(runs/budget.txt, the command bench wasrel.budget in benches/records.toml). Every figure is the
-largest departure over the nine points of supply and temperature from the point at 1.2 V and 27 C.
+process corner, with the code picked at 1.2 V and 27 C; the stretch row asks for 1.5% and our goal
+is 1%. Each source below is measured at each corner by its own short run on the extracted core, by
+`make budget` (runs/budget.txt, the command bench wasrel.budget in benches/records.toml). Every
+figure is the largest departure over the nine points of supply and temperature from the point at
+1.2 V and 27 C, at code 16.
 
 .. list-table::
    :header-rows: 1
@@ -19,13 +20,13 @@ largest departure over the nine points of supply and temperature from the point 
    * - Trim quantisation, half the step to codes 15 and 17
      - 0.65%
      - 0.58%
-     - 0.59%
-     - 0.57%
+     - 0.58%
+     - 0.58%
    * - Current the iref pin takes from the bench's sink
      - 0.3%
-     - 0.63%
-     - 0.79%
-     - 0.46%
+     - 0.62%
+     - 0.78%
+     - 0.45%
    * - Mirror ratio at mid ramp (one branch held at 0.55 V)
      - 0.5%
      - 0.05%
@@ -33,44 +34,54 @@ largest departure over the nine points of supply and temperature from the point 
      - 0.09%
    * - Loop delay against supply at 27 C, over the half period
      - 0.8%
-     - 1.23%
-     - 1.81%
-     - 1.06%
+     - 0.58%
+     - 0.72%
+     - 0.43%
+   * - of which the comparator (ramp at vref to its output)
+     -
+     - 0.13%
+     - 0.18%
+     - 0.04%
+   * - of which the latch and phase gate (comparator output to the other switch's gate)
+     -
+     - 0.45%
+     - 0.53%
+     - 0.39%
    * - Loop delay against temperature at 1.2 V, over the half period
      - (in the line above)
-     - 0.40%
-     - 0.58%
-     - 0.15%
+     - 0.74%
+     - 0.32%
+     - 1.37%
    * - Frequency against temperature at 1.2 V, all causes
      - 0.5%
-     - 0.33%
-     - 0.28%
-     - 0.38%
+     - 0.15%
+     - 0.10%
+     - 0.13%
    * - Frequency over supply and temperature together
      -
-     - 1.10%
-     - 1.70%
-     - 1.23%
+     - 0.33%
+     - 0.35%
+     - 0.19%
    * - Worst case, the line above plus half a step
      - 2.75%
-     - 1.69%
-     - 2.29%
-     - 1.80%
+     - 0.91%
+     - 0.93%
+     - 0.77%
 
-The trim bench, which picks the code itself, gives 1.52% at tt, 1.73% at ss_cold and 1.45% at
-ff_hot (runs/signoff_run.txt). The model gives 1.55%, 1.74% and 1.44% over the same grid
-(runs/model.txt). The loop delay at 1.2 V and 27 C is 1.65 ns at tt, 1.70 ns at ss_cold
-and 1.62 ns at ff_hot.
+The loop delay at 1.2 V and 27 C is 1.29 ns at tt, 1.42 ns at ss_cold and 1.14 ns at ff_hot, of which
+the comparator takes 1.08, 1.18 and 0.96 ns. The trim bench, which picks the code itself, gives 0.36%
+at tt (code 16), 0.70% at ss_cold (code 26) and 0.52% at ff_hot (code 7) in the recorded sign-off run
+(runs/signoff_run.txt).
 
-Two lines overrun their budget, and the total holds all the same:
+The loop delay still moves, but its parts now cancel:
 
-- The pin line holds the sink's own temperature coefficient. The pin stays within a few millivolts
-  of vref, and at 27 C the sink's current moves by 0.2% over the supply at tt (9.973 to 9.994 uA).
-  Over temperature it moves by 1% (9.934 to 10.035 uA at 1.2 V), because the kit mirror in the bench
-  works at 0.4 V while its diode's Vgs falls with temperature. The macro cannot remove that part.
-- The loop delay still shortens with the supply, by 0.21 ns at tt from 1.08 to 1.32 V. Other terms
-  move the other way (in the schematic the charge that the switch's gate kick takes from each ramp
-  grows with the swing), and the frequency moves by 1.5% over the supply at 27 C at tt.
-
-The 1.5% stretch row needs the loop delay's supply coefficient to fall by about half; most of the
-remaining shift is in the comparator's output inverters and the phase gates.
+- The comparator's delay hardly moves with the supply, because its output node falls at a current
+  set by vbp into an inverter that answers one PMOS threshold below vdd. The latch and phase gate
+  still shorten by 85 to 110 ps from 1.08 to 1.32 V, the largest single supply term.
+- The comparator's delay shortens by 100 to 200 ps from -40 to 105 C, mostly because its 3:1 output
+  stage fires a little before the pairs' balance and that early trip grows when hot (C1 of
+  doc/design_review.rst). The latch, the bench sink's own temperature coefficient and the mirror
+  move the other way, so the frequency moves by at most 0.15% over temperature at 1.2 V.
+- The pin line holds the sink's own temperature coefficient: the kit mirror in the bench works at
+  0.4 V while its diode's Vgs falls with temperature. The macro cannot remove that part, and here it
+  is partly cancelled by the loop delay.

@@ -36,11 +36,11 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1880 1970 0 0 {name=MGAP2 l=0.13u w=1u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_pmos.sym} 2120 1870 0 0 {name=MGAP4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2160 1970 0 1 {name=MGAP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1870 0 1 {name=MGAP5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 2270 0 1 {name=MGAN1 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2360 2270 0 0 {name=MGAN4 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2370 0 1 {name=MGAN5 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2120 2470 0 0 {name=MGAN2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2120 2570 0 0 {name=MGAN3 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 2270 0 1 {name=MGAN1 l=0.13u w=7.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2360 2270 0 0 {name=MGAN4 l=0.13u w=7.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2370 0 1 {name=MGAN5 l=0.13u w=7.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 2470 0 0 {name=MGAN2 l=0.13u w=7.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 2570 0 0 {name=MGAN3 l=0.13u w=7.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 2560 2270 0 0 {name=CWGA model=cparasitic C=6f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2760 2070 0 0 {name=MGAIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2760 2270 0 0 {name=MGAIN l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -64,11 +64,11 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1880 170 0 0 {name=MGBP2 l=0.13u w=1u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} 2120 70 0 0 {name=MGBP4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2160 170 0 1 {name=MGBP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 70 0 1 {name=MGBP5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 470 0 1 {name=MGBN1 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2360 470 0 0 {name=MGBN4 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 570 0 1 {name=MGBN5 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2120 670 0 0 {name=MGBN2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2120 770 0 0 {name=MGBN3 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 470 0 1 {name=MGBN1 l=0.13u w=7.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2360 470 0 0 {name=MGBN4 l=0.13u w=7.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 570 0 1 {name=MGBN5 l=0.13u w=7.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 670 0 0 {name=MGBN2 l=0.13u w=7.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 770 0 0 {name=MGBN3 l=0.13u w=7.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 2560 470 0 0 {name=CWGB model=cparasitic C=6f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2760 270 0 0 {name=MGBIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2760 470 0 0 {name=MGBIN l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -570,8 +570,11 @@ is off the period path} 920 1820 0 0 0.2 0.2 {}
 T {pull-ups open the switch
 once Q is low and the
 early start has ended} 2480 1820 0 0 0.2 0.2 {}
-T {three in series; the g_a fall closes
-the charge switch, so it must be sharp} 2200 2450 0 0 0.2 0.2 {}
+T {three in series, 7.5u each: the switch
+conducts only once g_a is below about
+0.2 V, so g_a must get there within a
+fraction of the 200 ps charge window
+(3u left 68 ps at ss_cold, code 0)} 2200 2450 0 0 0.2 0.2 {}
 T {drives the dummies of the charge
 switches; its weak 1u PMOS lets the
 dummy's kick land after the switch

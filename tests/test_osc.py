@@ -17,17 +17,49 @@ def clock_edges(first_rise, periods, duty):
     return edges
 
 
+def ramp_wave(closings, ratio, slope=50e6, vdd=1.2, hold=8 * NS, stop=520 * NS):
+    """A switch gate and its ramp, on points at every corner: at each closing the gate falls through
+    half the supply in 10 ps and the ramp charges at ratio times its slope for the first 200 ps, then
+    at the slope; the gate rises hold later and the ramp is reset. Returns (time, gate, ramp)."""
+    points = [(0.0, vdd, 0.0)]
+    for close in closings:
+        early = ratio * slope * 200e-12
+        points += [(close - 5e-12, vdd, 0.0), (close, vdd / 2, 0.0), (close + 5e-12, 0.0, ratio * slope * 5e-12),
+                   (close + 200e-12, 0.0, early),
+                   (close + hold, 0.0, early + slope * (hold - 200e-12)),
+                   (close + hold + 10e-12, vdd, 0.0)]
+    points.append((stop, vdd, 0.0))
+    time, gate, ramp = (np.array(column) for column in zip(*points))
+    return time, gate, ramp
+
+
+def charge_waves(closings_a, closings_b, ratio_a, ratio_b, prefix="xdut."):
+    time_a, gate_a, ramp_a = ramp_wave(closings_a, ratio_a)
+    time_b, gate_b, ramp_b = ramp_wave(closings_b, ratio_b)
+    time = np.union1d(time_a, time_b)
+    return {
+        "time": time,
+        f"v({prefix}g_a)": np.interp(time, time_a, gate_a),
+        f"v({prefix}xcore.ramp_a)": np.interp(time, time_a, ramp_a),
+        f"v({prefix}g_b)": np.interp(time, time_b, gate_b),
+        f"v({prefix}xcore.ramp_b)": np.interp(time, time_b, ramp_b),
+    }
+
+
 def waves_for(raw_edges, clk_edges, current=-200e-6):
     time_raw, raw = square(raw_edges, 0.0)
     time_clk, clk = square(clk_edges, 0.0)
-    time = np.union1d(time_raw, time_clk)
-    return {
+    charges = charge_waves([440 * NS, 470 * NS], [455 * NS, 485 * NS], 0.9, 1.1)
+    time = np.union1d(np.union1d(time_raw, time_clk), charges["time"])
+    waves = {name: np.interp(time, charges["time"], values) for name, values in charges.items()}
+    waves.update({
         "time": time,
         "v(clk_raw)": np.interp(time, time_raw, raw),
         "v(clk)": np.interp(time, time_clk, clk),
         "i(vdd)": np.full(time.size, current),
         "i(viref)": np.full(time.size, 10e-6),
-    }
+    })
+    return waves
 
 
 def test_settled_clock_known_answer():
@@ -38,6 +70,8 @@ def test_settled_clock_known_answer():
     assert figures["duty_pct"] == pytest.approx(40.0, rel=1e-4)
     assert figures["idd_ua"] == pytest.approx(200.0)
     assert figures["iref_ua"] == pytest.approx(10.0)
+    # ramp a's closing at 440 ns is before the window's start; its next, at 470 ns, reads 0.9
+    assert figures["charge_ratio"] == pytest.approx([0.9, 1.1], rel=1e-6)
     # The 20.4 ns cycle is the first within 3 %; it ends at 60 + 30 + 24 + 20.4 ns.
     assert figures["wake_ns"] == pytest.approx(60 + 30 + 24 + 20.4 - 20, rel=1e-6)
     # The narrowest pulse is a settled 8 ns high time.
@@ -140,3 +174,39 @@ def test_wake_needs_enough_cycles():
     edges = clock_edges(60 * NS, [20 * NS] * 2, 0.5)
     with pytest.raises(WaveError):
         osc.wake_figures(waves_for(edges[:3], edges[:3]), 1.2, 20 * NS)
+
+
+def test_charge_ratio_at_a_given_closing():
+    waves = charge_waves([100 * NS, 130 * NS, 160 * NS], [115 * NS, 145 * NS, 175 * NS], 0.8, 1.25, prefix="")
+    assert osc.ramp_charges(waves, 1.2, closing=3, prefix="") == pytest.approx([0.8, 1.25], rel=1e-6)
+
+
+def test_charge_ratio_does_not_depend_on_the_points_between_corners():
+    time, gate, ramp = ramp_wave([460 * NS], 0.75)
+    fine = np.union1d(time, np.linspace(0, time[-1], 20001))
+    ratio = osc.charge_ratio(fine, np.interp(fine, time, gate), np.interp(fine, time, ramp), 1.2, after=450 * NS)
+    assert ratio == pytest.approx(0.75, rel=1e-6)
+
+
+def test_charge_ratio_needs_a_closing_after_the_start():
+    time, gate, ramp = ramp_wave([300 * NS], 0.9)
+    with pytest.raises(WaveError):
+        osc.charge_ratio(time, gate, ramp, 1.2, after=450 * NS)
+
+
+def test_charge_ratio_needs_the_whole_window():
+    time, gate, ramp = ramp_wave([460 * NS], 0.9, stop=460.1 * NS)
+    keep = time <= 460.1 * NS
+    with pytest.raises(WaveError):
+        osc.charge_ratio(time[keep], gate[keep], ramp[keep], 1.2, after=450 * NS)
+
+
+def test_post_script_prints_one_charge_ratio_for_each_ramp(tmp_path, capsys):
+    waves = charge_waves([100 * NS, 130 * NS, 160 * NS], [115 * NS, 145 * NS, 175 * NS], 0.8, 1.25, prefix="")
+    names = list(waves)
+    table = np.column_stack([waves[name] for name in names])
+    path = tmp_path / "core_wave.txt"
+    np.savetxt(path, table, header=" ".join(names), comments="")
+    assert osc.core_main([str(path), "--vdd", "1.2"]) == 0
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("charge_ratio = ")]
+    assert [float(line.split("=")[1]) for line in lines] == pytest.approx([0.8, 1.25], rel=1e-5)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from conftest import square
+from conftest import CASES, square
 from wasrel import trim
 
 
@@ -101,3 +101,18 @@ def test_first_guess_is_clamped_to_the_range():
 def test_first_guess_without_ramp_time_fails():
     with pytest.raises(trim.TrimError):
         trim.first_guess(400e6)
+
+
+def test_nodeset_lines_keep_node_voltages_of_the_first_point():
+    text = trim.nodeset_lines(CASES / "seed_op.raw")
+    assert text == ".nodeset v(clk_raw)=1.2e-09 v(xdut.xbias.tin)=0.35 v(xdut.vbp)=0.7157\n"
+
+
+def test_nodeset_lines_refuse_a_truncated_file():
+    with pytest.raises(trim.TrimError):
+        trim.nodeset_lines(CASES / "seed_op_truncated.raw")
+
+
+def test_nodeset_lines_refuse_a_missing_file(tmp_path):
+    with pytest.raises(trim.TrimError):
+        trim.nodeset_lines(tmp_path / "seed.raw")

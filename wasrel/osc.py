@@ -59,6 +59,42 @@ def narrowest_pulse(time, values, level, after):
     return float(np.min(np.diff(times)))
 
 
+CHARGE_WINDOW = 200e-12     # s after the switch's gate crosses half the supply
+SLOPE_LOW, SLOPE_HIGH = 0.15, 0.25   # V, the straight part of the ramp that gives the DC current's slope
+CHARGE_AFTER = 450e-9       # s; the osc bench takes each ramp's first closing after this
+
+
+def charge_ratio(time, gate, ramp, vdd, after=0.0, closing=1):
+    """Charge into a ramp in the 200 ps after its switch closes, over the DC current times 200 ps.
+
+    The switch closes where its gate falls through half the supply, at the given closing after a time.
+    The DC current is the ramp's slope between SLOPE_LOW and SLOPE_HIGH on the same charge, as the
+    capacitance cancels. Values between time points are linear, on every point the run wrote.
+    """
+    falls = crossings(time, gate, vdd / 2, False)
+    falls = falls[falls > after]
+    if falls.size < closing:
+        raise WaveError(f"{falls.size} switch closings after {after * 1e9:g} ns, {closing} needed")
+    close = falls[closing - 1]
+    if close + CHARGE_WINDOW > time[-1]:
+        raise WaveError("the run ends inside the charge window")
+    start, end = np.interp([close, close + CHARGE_WINDOW], time, ramp)
+    low = crossings(time, ramp, SLOPE_LOW, True)
+    high = crossings(time, ramp, SLOPE_HIGH, True)
+    low, high = low[low > close], high[high > close]
+    if low.size == 0 or high.size == 0:
+        raise WaveError(f"the ramp does not rise through {SLOPE_LOW} and {SLOPE_HIGH} V after its switch closes")
+    slope = (SLOPE_HIGH - SLOPE_LOW) / (high[0] - low[0])
+    return float((end - start) / (slope * CHARGE_WINDOW))
+
+
+def ramp_charges(waves, vdd, after=0.0, closing=1, prefix="xdut."):
+    """charge_ratio of ramp a and ramp b, from g_a, g_b and both ramps in the wave."""
+    time = signal(waves, "time")
+    return [charge_ratio(time, signal(waves, f"v({prefix}g_{side})"), signal(waves, f"v({prefix}xcore.ramp_{side})"),
+                         vdd, after, closing) for side in "ab"]
+
+
 def supply_current(time, current, rises):
     """Average current drawn from a source over the settled whole cycles, positive when drawn."""
     return -average(time, current, rises[-1 - SETTLED_CYCLES], rises[-1])
@@ -83,6 +119,7 @@ def figures(waves, vdd, release):
         "iref_ua": 1e6 * average(time, signal(waves, "i(viref)"), raw_rises[-1 - SETTLED_CYCLES], raw_rises[-1]),
         "wake_ns": 1e9 * wake_time(rises, release, period),
         "min_pulse_pct": 100.0 * pulse / raw_period,
+        "charge_ratio": ramp_charges(waves, vdd, after=CHARGE_AFTER),
     }
 
 
@@ -106,7 +143,8 @@ def run_post(figure_function, default_wave, description, argv, extra_arguments=(
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+        for each in value if isinstance(value, list) else [value]:
+            print(f"{name} = {each:.6g}")
     return 0
 
 
@@ -127,6 +165,12 @@ RELEASE = ("--release", dict(type=float, default=20.025e-9, help="power-down rel
 def main(argv=None):
     return run_post(lambda waves, vdd, args: figures(waves, vdd, args.release),
                     "osc_wave.txt", "Clock figures of the osc bench.", argv, [RELEASE])
+
+
+def core_main(argv=None):
+    """The core bench: each ramp's third closing, on the core's own nets."""
+    return run_post(lambda waves, vdd, args: {"charge_ratio": ramp_charges(waves, vdd, closing=3, prefix="")},
+                    "core_wave.txt", "Charge figures of the core bench.", argv)
 
 
 def wake_main(argv=None):

@@ -118,10 +118,27 @@ def fixture(root):
     return text
 
 
-def deck_text(header, netlist, root, code, vdd, temp, probes=("v(clk_raw)",)):
+SHUNT = "1e12"          # ohm from every node to ground in the measured run
+SEED_SHUNT = "1e9"      # ohm in the run that seeds its operating point
+
+
+def deck_text(header, netlist, root, code, vdd, temp, probes=("v(clk_raw)",), nodeset="", seed=False):
+    """One whole-oscillator deck from its operating point.
+
+    seed=True gives the short run that solves the operating point with 1 GOhm shunts and writes it to
+    seed.raw; nodeset holds its node voltages as .nodeset lines for the measured run.
+    """
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     saved = " ".join(probes)
-    return f"""* trim run: code {code}, {vdd} V, {temp} C
+    if seed:
+        analysis = "set filetype=ascii\ntran 50p 10p\nwrite seed.raw\n"
+    else:
+        analysis = (f"save {saved}\n"
+                    "* Steps of at most 200 ps: the ramps are straight between the edges, where the error control\n"
+                    "* sets the step.\n"
+                    f"tran 50p {RUN_NS}n 0 200p\n"
+                    f"set wr_singlescale\nset wr_vecnames\nwrdata wave.txt {saved}\n")
+    return f"""* trim run: code {code}, {vdd} V, {temp} C{', operating point seed' if seed else ''}
 .include {header}
 .include {netlist}
 .temp {temp}
@@ -129,11 +146,16 @@ def deck_text(header, netlist, root, code, vdd, temp, probes=("v(clk_raw)",)):
 .include {root}/spice/wasrel.spice
 .include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
-* 1 TOhm from every node to ground: with mismatch the operating point met a singular matrix at the
-* middle nodes of the comparators' series load resistors and did not converge. The frequency moved by
-* 0.002% with it at tt.
-.option rshunt=1e12
-.param trim_code={code}
+* OPERATING POINT
+* A path to ground at every node. With none, the operating point met a singular matrix at the middle
+* nodes of the comparators' series load resistors under mismatch; with 1 TOhm alone it failed at
+* ss_cold at 1.08 V, -40 C and at 1.32 V, 105 C, and under two of four mismatch samples there. 1 GOhm
+* always converges but moves the frequency by 1.4% at tt: it draws nanoamperes from the mirror's
+* half-microampere units and the bias. So a short run with 1 GOhm solves the operating point first, and
+* the measured run, at 1 TOhm (0.002% at tt), starts from its node voltages as .nodeset
+* (doc/failures/trim-start.rst).
+.option rshunt={SEED_SHUNT if seed else SHUNT}
+{nodeset}.param trim_code={code}
 {fixture(root)}
 
 vdd vdd_src 0 {vdd}
@@ -152,14 +174,30 @@ rpor por_src por 1k
 
 .control
 set num_threads=1
-save {saved}
-tran 50p {RUN_NS}n
-set wr_singlescale
-set wr_vecnames
-wrdata wave.txt {saved}
-.endc
+{analysis}.endc
 .end
 """
+
+
+def nodeset_lines(raw):
+    """.nodeset lines from the first point of an ASCII raw file: every node voltage of the circuit.
+
+    Branch currents and the models' internal nodes (names with '#') are left out.
+    """
+    try:
+        lines = Path(raw).read_text().splitlines()
+        count = next(int(line.split(":")[1]) for line in lines if line.startswith("No. Variables:"))
+        first = lines.index("Variables:") + 1
+        names = [lines[first + k].split()[1] for k in range(count)]
+        start = lines.index("Values:") + 1
+        values = [float(lines[start].split()[1])] + [float(lines[start + k].strip()) for k in range(1, count)]
+    except (OSError, StopIteration, ValueError, IndexError) as error:
+        raise TrimError(f"{raw}: no operating point to read ({error})") from None
+    kept = [f"{name}={value:.9g}" for name, value in zip(names, values)
+            if name.startswith("v(") and "#" not in name]
+    if not kept:
+        raise TrimError(f"{raw}: no node voltages")
+    return "".join(f".nodeset {' '.join(kept[k:k + 8])}\n" for k in range(0, len(kept), 8))
 
 
 class Runner:
@@ -174,20 +212,28 @@ class Runner:
         """The waveforms of one whole-oscillator run, with clk_raw and any other probes."""
         folder = self.work / f"code{code}_{vdd:g}V_{temp:g}C"
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "run.sp").write_text(deck_text(self.header, self.netlist, self.root, code, vdd, temp, probes))
         link = folder / COUNTER_LINK
         if not link.is_symlink():
             link.symlink_to(Path(self.root, COUNTER).resolve())
         if self.spiceinit.is_file():
             (folder / ".spiceinit").write_text(self.spiceinit.read_text())
-        with (folder / "run.log").open("w") as log:
-            done = subprocess.run([self.ngspice, "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        if done.returncode != 0:
-            raise TrimError(f"ngspice failed in {folder} (exit {done.returncode})")
+        self.ngspice_run(folder, "seed", deck_text(self.header, self.netlist, self.root, code, vdd, temp, seed=True))
+        nodeset = nodeset_lines(folder / "seed.raw")
+        (folder / "seed.raw").unlink()     # 3.5 MB of every vector; its node voltages are in run.sp
+        self.ngspice_run(folder, "run", deck_text(self.header, self.netlist, self.root, code, vdd, temp, probes,
+                                                  nodeset=nodeset))
         try:
             return read_wrdata(folder / "wave.txt")
         except WaveError as error:
             raise TrimError(f"{folder}: {error}") from None
+
+    def ngspice_run(self, folder, name, text):
+        (folder / f"{name}.sp").write_text(text)
+        with (folder / f"{name}.log").open("w") as log:
+            done = subprocess.run([self.ngspice, "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT)
+        if done.returncode != 0:
+            raise TrimError(f"ngspice failed on {folder / name}.sp (exit {done.returncode})")
 
     def frequency(self, code, vdd, temp):
         waves = self.waves(code, vdd, temp)

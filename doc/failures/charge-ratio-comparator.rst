@@ -1,5 +1,5 @@
 Charge ratio after the comparator change
-=======================================
+========================================
 
 With the new comparator (every stage on a copy of vbp, a 40u/0.25u input pair) the whole oscillator
 on the extracted core gave a charge ratio of 0.687 for ramp a at ss_cold, against 0.753 with the

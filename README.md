@@ -26,6 +26,14 @@ gate of a follower in wasrel_bias, so the pin does not follow vdd and the SoC's 
 dummy of half its size on the inverted gate (gab, gbb from the latch), which cancels the switch's
 gate kick; the discharge NMOS then parks the switch node near the level the switch conducts at.
 
+Each comparator runs every stage on a copy of vbp. A PMOS pair with rppd loads (gain near 6) drives
+a second PMOS pair on its own tail, whose NMOS diode loads are copied into a push-pull node x. x is
+held high by one copy of the second stage's current and pulled down by three at the decision, into
+an inverter with a strong PMOS that answers about one threshold below vdd, so the delay hardly moves
+with the supply. A start hold in wasrel_bias (1 uA from vbp into a 9 um cap_cmim and an inverter)
+keeps the latch in its power-down state and both comparators at not-fired after pd falls, until
+the mirror current has settled, so the first half periods are whole.
+
 The core (both mirror branches, the timing stage and both comparators) is drawn by one Magic
 script, layout/wasrel_core.tcl, and signed off in its own configuration, signoff/wasrel_core.toml
 (DRC, LVS, extraction, the core bench, area and the project's own layout-rule measurement). The
@@ -41,56 +49,73 @@ runs/signoff_core_run.txt for signoff/wasrel_core.toml. Corners are tt (1.2 V, 2
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt: frequency at code 16 (E) | 46.56 to 49.44 MHz | 47.80 | | | met |
-| function_corners: frequency at code 16 (E) | 40 to 57.6 MHz | 47.80 | 42.72 | 53.16 | met |
-| freq_error: error after trim over supply and temperature (E) | at most 3% (stretch 1.5%) | 1.52 (code 16) | 1.73 (code 25) | 1.45 (code 8) | met; stretch missed at tt and ss_cold |
-| untrimmed error at code 16 (E, reported) | none | 0.42% | 9.47% | 9.87% | reported |
-| duty (E) | 47 to 53% | 49.71 | 49.50 | 49.76 | met |
-| duty_mismatch, 16 samples at tt (E) | 47 to 53% | 49.10 to 50.57 | | | met |
-| charge, ramp a and b (E) | 0.7 to 1.3 | 0.877, 0.923 | 0.753, 0.822 | 0.941, 0.999 | met |
-| core_charge, the core alone (E) | 0.7 to 1.3 | 1.045 to 1.177 over the three corners | | | met |
-| idd_active (E) | at most 600 uA | 305.6 | | | met |
-| idd_pd (E) | at most 2 uA | | | 1.03 | met |
-| wake, on clk (E) | at most 500 ns | 258.2 | 302.8 | 225.5 | met |
-| wake_min_pulse (E) | at least 40% | 45.41 | 41.69 | 48.90 | met, 1.7 points of margin at ss_cold |
-| startup, from vdd at 1.08 V (E) | at most 500 ns | 29.8 | 36.1 | 30.2 | met |
-| jitter and jitter_schematic: period jitter, common current noise added linearly (estimate from .noise, from the jitter bench's `signoff sim` run at tt) | at most 40 ps (stretch 20) | 26.06 (E), 28.06 (S) | | | met; stretch missed |
-| model_agreement, worst of codes 0, 16 and 31 (M against E) | at most 1% | 0.17 | 0.15 | 0.16 | met |
+| function_tt: frequency at code 16 (E) | 46.56 to 49.44 MHz | 47.97 | | | met |
+| function_corners: frequency at code 16 (E) | 40 to 57.6 MHz | 47.97 | 43.02 | 53.88 | met |
+| freq_error: error after trim over supply and temperature (E) | at most 3% (stretch 1.5%) | 0.31 (code 16) | 0.73 (code 26) | 0.64 (code 7) | met, stretch met |
+| untrimmed error at code 16 (E, reported) | none | 0.07% | 10.10% | 12.12% | reported |
+| duty (E) | 47 to 53% | 49.61 | 49.33 | 49.73 | met |
+| duty_mismatch, 16 samples at tt (E) | 47 to 53% | 48.91 to 50.30 | | | met |
+| charge, ramp a and b (E) | 0.7 to 1.3 | 0.932, 0.953 | 0.933, 0.946 | 0.986, 1.026 | met |
+| core_charge, the core alone (E) | 0.7 to 1.3 | 0.976 to 1.166 over the three corners | | | met |
+| idd_active (E) | at most 600 uA | 352.9 | | | met |
+| idd_pd (E) | at most 2 uA | | | 1.16 | met |
+| wake, on clk (E) | at most 500 ns | 340.5 | 396.7 | 294.6 | met |
+| wake_min_pulse (E) | at least 40% | 49.40 | 49.04 | 49.58 | met |
+| startup, from vdd at 1.08 V (E) | at most 500 ns | 27.4 | 44.7 | 26.6 | met |
+| jitter and jitter_schematic: period jitter, common current noise added linearly (estimate from .noise) | at most 40 ps (stretch 20) | 22.77 (E), 23.67 (S) | | | met; stretch missed |
+| model_agreement, worst of codes 0, 16 and 31 (M against E) | at most 1% | 0.37 | 0.63 | 0.31 | met |
 | logic_bench, failures over 1800 releases on 9 model clocks | 0 | 0 | | | met |
 | logic_reset, unknown en or ready | 0 | 0 | | | met |
 | flow_violations (routing, antenna, DRC without density) | 0 | 0 | | | met |
 | flow_setup_slack, flow_hold_slack, worst of slow and fast, 5% derate | at least 0 ns | 4.99, 0.107 | | | met |
 | drawn core area | reported | 3402 um2 (58.5 x 58.2 um) | | | reported |
-| iref_ua into the macro (E, printed) | none | 9.98 | 9.77 | 10.17 | reported |
+| iref_ua into the macro (E, printed) | none | 9.99 | 9.78 | 10.18 | reported |
 
 E marks a figure on the extracted core (the other cells as schematics), S on schematics and M a
-model figure. Project rows, in the same runs: pin loop (S, with the extracted core as its load and
-0.2 pF on the pin) phase margin 58.3 to 74.3 degrees, loop gain 25.1 to 28.4 dB, pin 387.6 to 393.9
-mV, settled within 1% in 82 to 137 ns after release, overshoot 0.1 to 23.4%; mirror_top (E, at
-1.08 V) at least 0.9995; the model's trim steps (M, steps bench) 0.95 to 1.50%; latch with both
-comparators high opens both switches and resets both ramps at every corner (S);
-wake_min_pulse_mismatch at least 44.14% over 16 samples at tt (E); comp_wake_peak 0.095 to 0.124 mV
-(S); powerup_hold 8 cycles, powerup_no_early_clk 0 and powerup_ready 1 at every corner (E). The
-core's layout rules: LU.b 2.55 um (at most 20), Metal1 wide-line space 0.54 um, Metal3 wide-line
-space 18.08 um, and no other wide-metal class with anything to measure. All four planted faults
-are caught: the discharge NMOS removed (core_charge) and the dummy's gate labelled with the switch
-gate (LVS) in signoff/wasrel_core.toml; legs 1 and 2 of the drawn mirror array with each other's
-widths (trim_step_smallest) and the counter's done compare at 7 (logic_bench) in signoff/wasrel.toml.
+model figure. Project rows, in the same runs:
 
-At the crossings (make crossings, runs/crossings.txt) the charge ratio stays within 0.751 to 1.051
-on the whole oscillator and 1.018 to 1.286 on the core alone, and the trim search at ss_cold over
-four mismatch seeds picks codes 23 to 25 and leaves 1.73 to 2.54%. The model over the whole supply
-and temperature grid at each corner is in runs/model.txt (make model-record), with the trim's
-reach, the wake-up and the accumulated jitter. The datasheet is doc/datasheet.md, with its plots in
-doc/figures (make plots).
+| Project row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| comp_tail_margin, comp_tail2_margin: tails' saturation margin at 1.08 V (S) | at least 40 mV | 126.4, 203.4 | 61.4, 93.6 | 216.9, 332.1 |
+| pinamp_tail_margin, pinamp_output_margin: at 1.08 V (S) | at least 40 and 20 mV | 104.6, 88.4 | 89.4, 66.4 | 111.6, 96.5 |
+| comp_current, comp_delay: one comparator on its block bench (S) | at most 100 uA, 1000 ps | 71.3, 652 | 69.3, 789 | 75.8, 406 |
+| comp_wake_peak: comparator output at release, ramp at 0 V (S) | at most 100 mV | 1.79 | 1.26 | 2.26 |
+| wake_min_pulse_margin: osc.min_pulse_pct (E) | at least 44% | 49.40 | 49.04 | 49.58 |
+| wake_min_pulse_mismatch: 16 samples at tt on the osc bench (E) | at least 40% | 48.68 | | |
+| wake_min_pulse_cold_mismatch: 16 samples at ss_cold on the wake bench (E) | at least 40% | | 48.42 | |
+| pin loop with 0.2 pF on iref: phase margin, gain, settling, overshoot (S, E core) | 45 deg, 20 dB, 200 ns, 25% | 70.3, 30.1, 118, 0.1 | 76.6, 28.6, 182, 9.8 | 62.0, 29.9, 143, 0.0 |
+| pin_voltage (S, E core) | at least 200 mV | 394.9 | 390.2 | 398.9 |
+| mirror_top: current at the top of the ramp at 1.08 V (E) | at least 0.99 | 0.9997 | 0.9995 | 0.9997 |
+| trim_step_largest, trim_step_smallest (M) | at most 2.0%, at least 0.5% | 1.48, 0.96 | 1.49, 0.96 | 1.47, 0.95 |
+| trim_step_smallest_tt, the planted fault's row (M) | at least 0.5% | 0.96 | | |
+| latch_both_fired_open, latch_both_fired_reset (S) | 0 | 0, 0 | 0, 0 | 0, 0 |
+| powerup_hold, powerup_no_early_clk, powerup_ready (E) | 8, 0, 1 | 8, 0, 1 | 8, 0, 1 | 8, 0, 1 |
 
-The recorded run of signoff/wasrel.toml ends in SIGNOFF FAIL only because signoff/pending still held
-the row model_agreement when it ran, and signoff fails a pending row under which nothing fails; the
-run met it with 0.17%, and the row was then removed. signoff/pending holds no row of the specification. The stretch rows are printed by every run: the
-error after trim misses 1.5% at tt (1.52%) and ss_cold (1.73%). The period jitter met 20 ps on the
-extracted core in the recorded run (19.87 ps, with the two halves taken as independent), and misses
-it with the common current noise added linearly (26.06 ps in the jitter bench's
-`signoff sim signoff/wasrel.toml jitter --corner tt` run).
+The core's layout rules: LU.b 1.59 um (at most 20), Metal1 wide-line space 0.37 um, Metal3 wide-line
+space 8.84 um, and no other wide-metal class with anything to measure. All four planted faults are
+caught: the discharge NMOS removed (core_charge) and the dummy's gate labelled with the switch gate
+(LVS) in signoff/wasrel_core.toml; legs 1 and 2 of the drawn mirror array with each other's widths
+(trim_step_smallest_tt, the smallest step at tt) and the counter's done compare at 7 (logic_bench)
+in signoff/wasrel.toml.
+
+The recorded sign-off runs of both configurations (make record) read SIGNOFF PASS, with every
+row met and all four planted faults caught. The sign-off of the design as committed is the CI run
+(doc/ci-time.rst).
+
+At the crossings (make crossings, runs/crossings.txt) the whole oscillator keeps a charge ratio of
+0.933 to 1.138, a narrowest pulse after release of 48.86 to 49.64% and draws at most 383.6 uA
+(ff_low); the comparator draws 67.3 to 76.8 uA and decides in 376 to 789 ps; the core alone gives
+0.962 to 1.269, with its highest at ff_low, 0.031 under the limit; and the trim search at ss_cold over
+four mismatch seeds picks codes 24 to 26 and leaves 0.49 to 0.82%. The charge ratio at codes 0 and 31
+(make charge-codes, runs/charge_codes.txt) is 0.790 to 0.907 at code 0 and 1.012 to 1.107 at code 31
+over the three corners (lowest at ss_cold, code 0), and 0.984 to 1.225 at ff, 1.08 V, 105 C, within
+0.7 to 1.3 everywhere. The supply ramp with vref arriving 0.5 us late (make vref-late,
+runs/powerup_vref_late.txt) settles 90.7, 115.9 and 91.4 ns after vref arrives at tt, ss_cold and
+ff_hot, with 8 held cycles and no early clk edge. The model over the whole supply and temperature grid
+at each corner is in runs/model.txt (make model-record), with the trim's reach, the wake-up and the
+accumulated jitter. The datasheet is doc/datasheet.md, with its plots in doc/figures (make plots). The
+frequency budget by source and by block is doc/frequency-budget.rst (make budget, runs/budget.txt),
+and the CI time by bench is doc/ci-time.rst.
 
 ## Pins
 
@@ -120,8 +145,8 @@ the oscillator runs only once vref is valid.
 | layout/ | wasrel_core.tcl, the Magic script of the drawn core, and the step that adds the resistor layers Magic leaves out |
 | rtl/ | the wake-up counter in SystemVerilog (8 cycles by parameter) |
 | flow/ | the counter's configuration, constraints and tracks for the stock OpenROAD flow |
-| benches/ | ngspice decks (osc, pd, powerup, core, pd_entry), their shared fixture, block benches in benches/blocks, the d_cosim wrapper, and the configurations of the recorded runs (records.toml, records_core.toml) |
-| wasrel/ | Python: the model, osc and powerup post scripts, the trim search, the jitter estimate, the frequency budget, the layout-rule measurement, the counter's cocotb bench, logic driver and flow driver, and the datasheet's plots |
+| benches/ | ngspice decks (osc, wake, pd, powerup, powerup_vref_late, core, pd_entry), their shared fixture, block benches in benches/blocks (comparator, latch, mirror, pin loop, headroom), the d_cosim wrapper, and the configurations of the recorded runs (records.toml, records_core.toml) |
+| wasrel/ | Python: the model, osc, wake, powerup and core-charge post scripts, the trim search, the jitter estimate, the frequency budget, the layout-rule measurement, the counter's cocotb bench, logic driver and flow driver, the datasheet's plots, and the processor-time reading of make record |
 | tests/ | pytest tests of that code, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the two configurations, the locked limits (unchanged copies) and the open items |
 | doc/ | the datasheet and its plots (doc/figures, made by make plots), the design review table, the frequency budget and a note for each design failure |
@@ -141,49 +166,56 @@ cocotb, matplotlib) come from PyPI into build/venv; no Debian package is install
 
 `make` alone builds the leaf netlists from the schematics, the drawn core's GDS and LVS netlist,
 and compiles the counter for d_cosim. Generated netlists and the GDS live in build/ and are not
-committed. Recorded runs, outside CI: `make record` (both sign-offs), `make crossings` (each block's
+committed. Recorded runs, outside CI: `make record` (both sign-offs, with each run's processor time
+read from /proc by wasrel.cpu_by_run into runs/cpu_wasrel.txt and runs/cpu_wasrel_core.txt), `make crossings` (each block's
 shortest bench at slow and cold, fast and hot at 1.08 V, and passives against transistors, and the
 trim search at ss_cold over four mismatch seeds), `make pd-entry` (power-down entry 1 ns after a
 clk_raw edge), `make budget` (the frequency budget per source), `make model-record` (the model over
-the whole grid at each corner) and `make charge-codes` (the charge figure at codes 0 and 31 at
-ss_cold and ff_hot, not recorded for the drawn core yet). `make plots` draws the datasheet's plots
+the whole grid at each corner) `make charge-codes` (the osc bench at codes 0 and 31 at tt, ss_cold and
+ff_hot, on the drawn core) and `make vref-late` (the supply ramp with vref 0.5 us late). `make plots` draws the datasheet's plots
 from these records. In runs/crossings.txt the osc bench reads missed on function_tt, a row set at tt
 alone that the crossings run at other corners.
 
-The ramp capacitors are set from the extracted core at tt: 22.9 um x 22.9 um cap_cmim gives
-47.80 MHz at code 16. The extracted core holds about 570 transistors, because every mirror unit
-and comparator finger is its own device, so a whole-oscillator microsecond takes about 6 minutes
-on one core. `make check` runs both configurations at once; on 8 cores the macro's takes about
-half an hour, most of it in the 19 whole-oscillator runs of the osc bench.
+The ramp capacitors are set from the extracted core at tt: 23.15 um x 23.15 um cap_cmim gives
+47.97 MHz at code 16 (make record). The extracted core holds 638 devices, because every mirror unit
+and comparator finger is its own device, and that count sets the cost of every whole-oscillator
+run. `make check` runs both configurations at once. In the recorded sign-off they took 115.8 and
+6.1 CPU-minutes, 122 in all against CI's budget of 150, and no command ran past 9 minutes of one
+core; each bench's share is in doc/ci-time.rst, and .ci/run prints the wall and processor time of
+the whole check at its end.
 
 ## Benches
 
 | Bench | Form | Figures |
 |---|---|---|
-| osc | deck, pd released at 20 ns, 600 ns, post script wasrel.osc | freq_mhz, duty_pct, charge_ratio for each ramp, idd_ua, iref_ua, wake_ns on clk, min_pulse_pct over clk_raw and clk |
+| osc | deck, pd released at 20 ns, 530 ns (stop_ns) in steps of at most 200 ps, post script wasrel.osc | freq_mhz, duty_pct, charge_ratio for each ramp, idd_ua, iref_ua, wake_ns on clk, min_pulse_pct over clk_raw and clk |
 | pd | deck, pd held, 300 ns | idd_ua from a transient, iref_pin_mv, clk_max_mv |
-| powerup | deck, 1 us supply ramp with pd low and por released at 1.02 us, post script wasrel.powerup | start_ns on clk_raw from vdd reaching 1.08 V, held_cycles, early_clk_edges, ready_high |
-| comp | deck, the comparator's schematic alone, pd released at 40 ns with its ramp at 0 V, then three ramps | wake_peak_mv (output peak before the first ramp), delay_ps, recovery_ps, idd_ua, pd_idd_ua |
+| powerup | deck, 1 us supply ramp with pd low and por released at 1.02 us, 1.3 us in steps of at most 200 ps, post script wasrel.powerup | start_ns on clk_raw from vdd reaching 1.08 V, held_cycles, early_clk_edges, ready_high |
+| wake | deck, pd released at 20 ns at code 16, 300 ns in steps of at most 200 ps, post script wasrel.wake | min_pulse_pct, the narrowest clk_raw pulse after release over the last two whole cycles' period |
+| comp | deck, the comparator's schematic alone, pd released at 40 ns with its ramp at 0 V, holdb through a kit buffer at 140 ns, then ramps of 12 ns every 15 ns on the core's ramp capacitor | wake_peak_mv (output peak before the first ramp), delay_ps, recovery_ps, idd_ua, pd_idd_ua |
+| headroom | deck at 1.08 V, bias, pin amplifier and a comparator at their operating points, the comparator's input at vref and at 0 V | comp_tail_margin_mv, comp_tail2_margin_mv, pinamp_tail_margin_mv, pinamp_output_margin_mv (Vds less Vdsat, the least of the two states) |
 | pinloop | deck, bias and pin amplifier with the core as load and 0.2 pF on the pin; transient from pd release, then ac with the loop broken at the amplifier's input | settle_ns, overshoot_pct, pin_mv, loop_gain_db, ugf_mhz, phase_margin_deg |
 | mirror | deck at 1.08 V, the core charging ramp a through kit-cell phases and one more mirror branch held at the switch node's highest and mid-ramp voltages | top_v, mid_v, top_ua, mid_ua, top_ratio |
 | latch | deck, the latch from every node at 0 V with both comparator outputs high | closed_switches, released_resets |
-| trim | command wasrel.trim: a first guess from code 16, a walk to the bracketing codes, then 8 runs over supply and temperature, 250 ns each | trim_code, freq_error_pct, untrimmed_error_pct |
+| trim | command wasrel.trim: a first guess from code 16, a walk to the bracketing codes, then 8 runs over supply and temperature, each 160 ns in steps of at most 200 ps from the bias's operating point with the start hold's cap set near its trip, one whole cycle measured; each run's operating point is seeded by a short run with 1 GOhm on every node, the run itself has 1 TOhm (doc/failures/trim-start.rst) | trim_code, freq_error_pct, untrimmed_error_pct |
 | jitter | command wasrel.jitter, .noise on the configured and the schematic netlist, including the difference of the two branch currents | comparator_ps, current_ps, current_own_ps, current_common_ps, reset_ps, period_jitter_ps, and the same with _schematic; the rows take period_jitter_ps and period_jitter_schematic_ps |
-| core (wasrel_core.toml) | deck, the drawn core alone, bias cells from their schematics, phases from kit cells, comparator outputs into a latch cell | charge_ratio for each ramp |
+| core (wasrel_core.toml) | deck, the drawn core alone, bias cells from their schematics, phases from kit cells, comparator outputs into a latch cell, post script wasrel.core_charge | charge_ratio for each ramp, at its third closing |
 | rules (wasrel_core.toml) | command wasrel.layout_rules on the core's GDS | see Layout rules |
-| model | command wasrel.model bench: block runs at the corner fit the model, then the whole oscillator at codes 0, 16 and 31, 250 ns each | freq_error_pct, model_mhz_codeN, transistor_mhz_codeN, duty_error_pct, wake_ns |
+| model | command wasrel.model bench: block runs at the corner fit the model, then the whole oscillator at codes 0, 16 and 31 as the trim bench runs it | freq_error_pct, model_mhz_codeN, transistor_mhz_codeN, duty_error_pct, wake_ns |
 | steps | command wasrel.model steps: the model's block runs with the mirror current at all 32 codes | largest_step_pct, smallest_step_pct |
 | logic | command wasrel.logic, the counter's RTL in Icarus: cocotb bench on the model's clocks (runs/model_clocks.json), and the reset test | failures, unknown_outputs, cases, checks |
 | flow | command wasrel.flow, the counter through the stock OpenROAD flow, then OpenSTA at each Liberty corner | violations, setup_slack_ns, hold_slack_ns and their parts |
 
-Every bench sinks iref through a kit NMOS mirror fed with 10 uA, with 10 MOhm beside it, feeds
+Every bench of the whole macro sinks iref through a kit NMOS mirror fed with 10 uA, with 10 MOhm beside it, feeds
 vref and the digital pins through 1 kOhm with 50 ps edges, loads clk with 50 fF and clk_raw with
 a kit buffer. The counter runs in Icarus through d_cosim, and its en reaches the macro through a
 kit sg13g2_buf_1.
 
 The charge figure is the charge into the ramp capacitor in the 200 ps after the charge switch's
 gate crosses half the supply, over the mid-ramp current (the slope between 0.15 and 0.25 V) times
-200 ps, at the first closing after 450 ns, for each ramp.
+200 ps, at the first closing after 450 ns, for each ramp. The post script takes it from the points the
+run writes, with linear values between them; ngspice's .meas gave figures that moved by 0.5% with the
+step size (doc/failures/charge-measure.rst).
 
 The jitter figures are estimates, because ngspice has no periodic noise analysis. Each half period
 has three terms:
@@ -202,17 +234,17 @@ period_jitter_schematic_ps, in which the comparator, reset and branch-own terms 
 add in quadrature and the common term adds linearly. That is exact below 1/T and an upper bound
 above it. A common part below zero by more than 1e-6 of one branch's variance fails the bench.
 
-In the jitter bench's `signoff sim signoff/wasrel.toml jitter --corner tt` run the half-period
-terms and the period jitter were (ps rms):
+In the recorded sign-off run (make record, runs/signoff_figures.txt) the jitter bench's half-period
+terms and the period jitter at tt were (ps rms):
 
 | Term | E | S |
 |---|---|---|
-| comparator | 3.482 | 7.768 |
-| current, one branch | 13.51 | 13.62 |
-| current, branch-own | 6.366 | 6.355 |
-| current, common | 11.92 | 12.05 |
-| reset | 1.624 | 1.616 |
-| period jitter | 26.06 | 28.06 |
+| comparator | 5.466 | 6.938 |
+| current, one branch | 11.57 | 11.63 |
+| current, branch-own | 6.412 | 6.433 |
+| current, common | 9.627 | 9.689 |
+| reset | 1.684 | 1.690 |
+| period jitter | 22.77 | 23.67 |
 
 On the core the decks reach ramp_a and ramp_b, which are labelled in the drawn core, through a copy
 of the core with both ramps as ports.
@@ -233,10 +265,10 @@ $SIGNOFF_NETLIST (the extracted core with the other cells as schematics):
 | DC sweep of both ramps held at 0 to 0.48 V with both switches closed, at each code | I(v) of each mirror branch |
 | DC sweep of both comparators from 0.36 to 0.44 V in 0.2 mV steps | each trip point, V_ref + V_os |
 | core, latch and output buffer oscillating from the bias's operating point, at codes 0, 16 and 31 | t_start (switch gate edge to the start of the ramp's straight part, extrapolated), C (charge per volt from 0.1 to 0.2 V at the swept current), t_in (time lost between 0.2 V and the trip point to the comparator's input charge), t_comp (trip point to comparator output), t_latch (comparator output to the other switch's gate) |
-| bias released from power-down with ramp a held | the time to 90% of the mirror current, for the wake-up |
+| bias released from power-down with ramp a held | the end of the start hold, for the wake-up; a hold that ends before 90% of the mirror current stops the model with an error |
 | .noise of the comparator, the ramp current and the reset switch, as the jitter bench takes them (records only) | period and accumulated jitter |
 
-The delay terms are interpolated between codes 0, 16 and 31. The wake-up is the bias's time, ramp b's
+The delay terms are interpolated between codes 0, 16 and 31. The wake-up is the start hold's time, ramp b's
 half period, then 9 periods to the end of clk's first whole cycle. Jitter grows with the square
 root of the cycles for the comparator and reset noise, and as the mirror current's noise integrated
 over the whole interval, so its flicker part grows faster. The model bench holds the model against

@@ -63,32 +63,38 @@ schematics, M a model figure. E and S figures come from the sign-off run that `m
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
-| Frequency at code 16 (E) | 40 to 57.6; 46.56 to 49.44 at tt | 47.80 | 42.72 | 53.16 | MHz |
-| Code picked at 1.2 V, 27 C (E) | | 16 | 25 | 8 | |
-| Error after trim, 1.08 to 1.32 V, -40 to 105 C (E) | 3 (stretch 1.5) | 1.52 | 1.73 | 1.45 | % |
-| Error after trim over the same grid (M) | | 1.55 | 1.74 | 1.44 | % |
-| Untrimmed error at code 16 (E) | reported | 0.42 | 9.47 | 9.87 | % |
-| Model against transistors at codes 0, 16, 31, model bench (M, E) | 1 | 0.17 | 0.15 | 0.16 | % |
-| Largest and smallest trim step, steps bench (M) | 2.0 and 0.5 (project) | 1.49, 0.96 | 1.50, 0.98 | 1.47, 0.95 | % |
-| Duty cycle (E) | 47 to 53 | 49.71 | 49.50 | 49.76 | % |
-| Duty cycle, 16 mismatch samples at tt (E) | 47 to 53 | 49.10 to 50.57 | | | % |
-| Charge ratio in 200 ps, ramps a and b (E) | 0.7 to 1.3 | 0.877, 0.923 | 0.753, 0.822 | 0.941, 0.999 | |
-| Charge ratio, the drawn core alone (E) | 0.7 to 1.3 | 1.045 to 1.177 over the three corners | | | |
-| Active supply current (E) | 600 at tt | 305.6 | 369.0 | 353.3 | uA |
-| Power-down supply current (E) | 2 at ff_hot | | | 1.03 | uA |
-| Wake-up, pd release to clk's first whole cycle (E) | 500 | 258.2 | 302.8 | 225.5 | ns |
-| Wake-up at code 16, model bench (M) | | 268.3 | 308.8 | 236.3 | ns |
-| Narrowest output pulse after release (E) | 40 | 45.41 | 41.69 | 48.90 | % of period |
-| Start from a supply ramp, vdd at 1.08 V to clk_raw (E) | 500 | 29.8 | 36.1 | 30.2 | ns |
-| Period jitter, estimate from .noise (E; S) | 40 (stretch 20) | 19.87; 22.29 | | | ps rms |
-| Pin loop phase margin, 0.2 pF on iref (S, E core) | 45 (project) | 66.8 | 74.3 | 58.3 | deg |
-| iref pin voltage (S, E core) | 200 (project) | 391.8 | 387.6 | 393.9 | mV |
+| Frequency at code 16 (E) | 40 to 57.6; 46.56 to 49.44 at tt | 47.97 | 43.02 | 53.88 | MHz |
+| Code picked at 1.2 V, 27 C (E) | | 16 | 26 | 7 | |
+| Error after trim, 1.08 to 1.32 V, -40 to 105 C (E) | 3 (stretch 1.5) | 0.31 | 0.73 | 0.64 | % |
+| Error after trim over the same grid, code picked in the model (M) | | 0.61 | 0.60 | 0.30 | % |
+| Untrimmed error at code 16 (E) | reported | 0.07 | 10.10 | 12.12 | % |
+| Model against transistors at codes 0, 16, 31, model bench (M, E) | 1 | 0.37 | 0.63 | 0.31 | % |
+| Largest and smallest trim step, steps bench (M) | 2.0 and 0.5 (project) | 1.48, 0.96 | 1.49, 0.96 | 1.47, 0.95 | % |
+| Duty cycle (E) | 47 to 53 | 49.61 | 49.33 | 49.73 | % |
+| Duty cycle, 16 mismatch samples at tt (E) | 47 to 53 | 48.91 to 50.30 | | | % |
+| Charge ratio in 200 ps, ramps a and b (E) | 0.7 to 1.3 | 0.932, 0.953 | 0.933, 0.946 | 0.986, 1.026 | |
+| Charge ratio, the drawn core alone (E) | 0.7 to 1.3 | 0.976 to 1.166 over the three corners | | | |
+| Active supply current (E) | 600 at tt | 352.9 | 304.8 | 441.1 | uA |
+| Power-down supply current (E) | 2 at ff_hot | | | 1.16 | uA |
+| Wake-up, pd release to clk's first whole cycle (E) | 500 | 340.5 | 396.7 | 294.6 | ns |
+| Wake-up at code 16, model bench (M) | | 337.6 | 391.1 | 292.5 | ns |
+| Narrowest output pulse after release (E) | 40 | 49.40 | 49.04 | 49.58 | % of period |
+| Narrowest clk_raw pulse after release, 16 mismatch samples (E) | 40 | 48.68 (osc bench) | 48.42 (wake bench) | | % of period |
+| Start from a supply ramp, vdd at 1.08 V to clk_raw (E) | 500 | 27.4 | 44.7 | 26.6 | ns |
+| Period jitter, estimate from .noise (E; S) | 40 (stretch 20) | 22.77; 23.67 | | | ps rms |
+| Pin loop phase margin, 0.2 pF on iref (S, E core) | 45 (project) | 70.3 | 76.6 | 62.0 | deg |
+| iref pin voltage (S, E core) | 200 (project) | 394.9 | 390.2 | 398.9 | mV |
+| One comparator's current and delay (S) | 100 and 1000 (project) | 71.3, 652 | 69.3, 789 | 75.8, 406 | uA, ps |
 | Core area (drawn) | reported | 3402 | | | um2 |
 
-The figures at other supplies and temperatures, and at every code, are in runs/model.txt (model)
-and runs/trim_grid.txt (extracted). At the crossings that the ranges allow (ff at 1.08 V and 105 C,
-and the passives against the transistors) the charge ratio stays within 0.751 to 1.051 on the whole
-oscillator and 1.018 to 1.286 on the drawn core alone (make crossings, runs/crossings.txt).
+The figures at other supplies and temperatures, and at every code, are in runs/model.txt (model) and
+runs/trim_grid.txt (extracted). At the crossings that the ranges allow (ff at 1.08 V and 105 C, and
+the passives against the transistors) the whole oscillator keeps a charge ratio of 0.933 to 1.138 and
+a narrowest pulse after release of 48.86 to 49.64%, and the drawn core alone 0.962 to 1.269 (make
+crossings, runs/crossings.txt). At codes 0 and 31 the charge ratio is 0.790 to 0.907 at code 0 and
+1.012 to 1.107 at code 31 over the three corners (lowest at ss_cold, code 0), and 0.984 to 1.225 at
+ff, 1.08 V, 105 C, within 0.7 to 1.3 everywhere (make charge-codes, runs/charge_codes.txt); the ratio
+falls with the mirror current (doc/failures/charge-ratio-codes.rst).
 
 ## Trim
 
@@ -99,20 +105,22 @@ model-record):
 
 | Corner | Code 0 | Code 31 | Code for 48 MHz | Steps |
 |---|---|---|---|---|
-| tt | 38.73 MHz (-19.3%) | 55.91 MHz (+16.5%) | 16 | 0.96 to 1.49% |
-| ss_cold | 35.07 MHz (-26.9%) | 51.01 MHz (+6.3%) | 25 | 0.99 to 1.51% |
-| ff_hot | 42.89 MHz (-10.6%) | 61.46 MHz (+28.0%) | 8 | 0.94 to 1.46% |
+| tt | 38.77 MHz (-19.2%) | 55.92 MHz (+16.5%) | 16 | 0.97 to 1.48% |
+| ss_cold | 34.84 MHz (-27.4%) | 50.34 MHz (+4.9%) | 26 | 0.97 to 1.49% |
+| ff_hot | 43.51 MHz (-9.4%) | 62.67 MHz (+30.6%) | 7 | 0.96 to 1.47% |
 
 The slow corner reaches least far up. Over four fixed mismatch seeds at ss_cold the trim search on the
-extracted core picks codes 23 to 25 and leaves 1.73 to 2.54% over supply and temperature (make
-crossings, runs/crossings.txt), so six codes or more stay above the highest pick.
+extracted core picks codes 24 to 26 and leaves 0.49 to 0.82% over supply and temperature (make
+crossings, runs/crossings.txt), so five codes or more stay above the highest pick.
 
 ## Wake-up and power-down
 
-After pd falls the bias turns on in 58 to 86 ns (model, time to 90% of the mirror current), ramp b
-charges first, and its comparator gives clk_raw its first rising edge. The counter counts 8 rising
-edges of clk_raw and raises en and ready on the next falling edge, so clk passes whole pulses. pd or
-por resets the counter at any time.
+After pd falls the pin loop and the mirror start, which takes 60 to 100 ns, and a start hold in the
+bias cell keeps both ramps in reset and both comparators at not-fired for another 60 to 70 ns, until
+the mirror current has settled. Ramp b then charges first, and its comparator gives clk_raw its first
+rising edge. The first half periods are whole: the narrowest pulse after release is 49.0% of the
+settled period at ss_cold. The counter counts 8 rising edges of clk_raw and raises en and ready on
+the next falling edge, so clk passes whole pulses. pd or por resets the counter at any time.
 
 In power-down the iref pin is disconnected and clamped to vss, every mirror device is off, both ramps
 are held at vss, the latch is at reset and clk_raw and clk are low.
@@ -121,19 +129,23 @@ are held at vss, the latch is at reset and clk_raw and clk are low.
 
 ngspice has no periodic noise analysis, so the jitter figures are estimates from .noise: the
 comparator's input noise and the reset switch's kT/C over the ramp slope, and the ramp current's noise
-integrated over the interval. The model's accumulated jitter at the code picked at each corner's own
-supply and temperature (runs/model.txt, model figures):
+integrated over the interval. The current's noise is split into a part of each branch's own and a
+part common to both (the iref sink, the reference and the pin amplifier), and the period jitter adds
+the common part of the two half periods linearly, an upper bound above 1/T. At tt that is 22.77 ps
+on the extracted core and 23.67 ps on the schematic (comparator 5.5 ps, current 11.6 ps of which
+6.4 ps branch-own and 9.6 ps common, reset 1.7 ps a half period). The model's accumulated jitter at
+the code picked at each corner's own supply and temperature (runs/model.txt, model figures):
 
-| Cycles | 1 | 10 | 100 | 1000 |
-|---|---|---|---|---|
-| tt, code 16 | 23.2 ps | 103 ps | 551 ps | 2.50 ns |
-| ss_cold, code 25 | 23.3 ps | 105 ps | 578 ps | 2.64 ns |
-| ff_hot, code 8 | 24.1 ps | 104 ps | 528 ps | 2.36 ns |
+| Cycles | 1 | 2 | 5 | 10 | 20 | 50 | 100 | 200 | 500 | 1000 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, code 16, 1.2 V, 27 C | 21.5 | 35.2 | 65.3 | 103.7 | 167.7 | 327.8 | 553.0 | 928.5 | 1744.6 | 2507.7 |
+| ss_cold, code 26, 1.08 V, -40 C | 20.8 | 34.4 | 64.2 | 103.1 | 169.0 | 336.0 | 572.4 | 967.7 | 1827.9 | 2631.5 |
+| ff_hot, code 7, 1.32 V, 105 C | 22.6 | 36.6 | 67.0 | 105.0 | 167.0 | 319.3 | 531.4 | 883.7 | 1648.4 | 2366.6 |
 
-Over one cycle the model integrates the current's flicker noise over a whole period, so it reads
-above the jitter bench's period jitter, which adds two half periods as independent. Beyond about 20
-cycles the mirror current's flicker noise dominates and the error grows faster than the square root
-of the cycles.
+(ps rms)
+
+Beyond about 20 cycles the mirror current's flicker noise dominates and the error grows faster than
+the square root of the cycles.
 
 ## Integration notes
 
@@ -143,12 +155,14 @@ of the cycles.
   the sink may keep running.
 - **vref.** vref drives only gates and has 1 pF on the macro, which holds it through the comparators'
   kickback with a 1 kOhm source. vref must be valid before pd is released, because the mirror
-  current follows it and the oscillator starts only once it is there.
+  current follows it and the oscillator starts only once it is there. With the supply ramping and
+  pd low, a vref that arrives 0.5 us late still gives a clean start: clk_raw settles 91 to 116 ns
+  after vref arrives and the counter holds 8 cycles (runs/powerup_vref_late.txt).
 - **por during a supply ramp.** Only pd and por reset the counter. If the supply ramps with pd low,
   hold por high until the supply is good; the powerup bench releases it 20 ns after the ramp ends
   and sees no clk edge before.
-- **Entering power-down.** pd cuts the clk pulse in flight (a pulse of 1.4 to 2.3 ns when pd rises
-  1.2 to 1.9 ns after a clk_raw edge, runs/pd_entry.txt). Move the SoC's clock off clk before
+- **Entering power-down.** pd cuts the clk pulse in flight (a pulse of 1.3 to 2.2 ns when pd rises
+  1.2 to 1.8 ns after a clk_raw edge, runs/pd_entry.txt). Move the SoC's clock off clk before
   raising pd.
 - **Counter layout.** The counter goes through the kit's stock OpenROAD flow with no routing, antenna
   or DRC violation, and positive setup and hold slack at the slow and fast Liberty corners with a
@@ -170,7 +184,8 @@ Each plot is made by `make plots` (wasrel/plots.py) from the recorded runs that 
 ## Layout
 
 The core (both mirror output branches, the timing stage and both comparators) is one drawn cell,
-wasrel_core, of 58.5 x 58.2 um (3402 um2). The two ramp capacitors sit side by side on the axis of
-symmetry, the mirror units of both branches are interleaved above them, and the comparators are
-mirrored left and right. The bias, pin amplifier, latch and output buffer are not drawn yet, and
-their figures come from schematics with estimated wire loads.
+wasrel_core, of 58.5 x 58.2 um (3402 um2). The two ramp capacitors (23.15 um square) sit side by side
+on the axis of symmetry, the mirror units of both branches are interleaved above them, and the
+comparators are mirrored left and right under the capacitors, each input pair a two-row common
+centroid with dummies. The bias, pin amplifier, latch and output buffer are not drawn yet, and their
+figures come from schematics with estimated wire loads.
