@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from conftest import CASES, square
+from conftest import square
 from wasrel import trim
 
 
@@ -103,14 +103,49 @@ def test_first_guess_without_ramp_time_fails():
         trim.first_guess(400e6)
 
 
-def test_nodeset_lines_keep_node_voltages_of_the_first_point():
-    text = trim.nodeset_lines(CASES / "seed_op.raw")
+# An ASCII raw file as ngspice's write gives it after a short transient: two points of a branch
+# current, three node voltages and a model's internal node.
+SEED_RAW = """Title: * a short operating-point run, written for the nodeset reader
+Date: Sat Dec 26 00:17:06  2026
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 6
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\ti(vdd)\tcurrent
+\t2\tv(clk_raw)\tvoltage
+\t3\tv(n.xdut.x1.nsg13_lv_nmos#gp)\tvoltage
+\t4\tv(xdut.xbias.tin)\tvoltage
+\t5\tv(xdut.vbp)\tvoltage
+Values:
+ 0\t0.000000000000000e+00
+\t-3.1e-04
+\t1.2e-09
+\t2.1e-01
+\t3.5e-01
+\t7.157e-01
+ 1\t1.0e-12
+\t-3.1e-04
+\t1.3e-09
+\t2.1e-01
+\t3.5e-01
+\t7.157e-01
+"""
+
+
+def test_nodeset_lines_keep_node_voltages_of_the_first_point(tmp_path):
+    raw = tmp_path / "seed.raw"
+    raw.write_text(SEED_RAW)
+    text = trim.nodeset_lines(raw)
     assert text == ".nodeset v(clk_raw)=1.2e-09 v(xdut.xbias.tin)=0.35 v(xdut.vbp)=0.7157\n"
 
 
-def test_nodeset_lines_refuse_a_truncated_file():
+def test_nodeset_lines_refuse_a_truncated_file(tmp_path):
+    raw = tmp_path / "seed.raw"
+    raw.write_text("".join(SEED_RAW.splitlines(keepends=True)[:5]))
     with pytest.raises(trim.TrimError):
-        trim.nodeset_lines(CASES / "seed_op_truncated.raw")
+        trim.nodeset_lines(raw)
 
 
 def test_nodeset_lines_refuse_a_missing_file(tmp_path):

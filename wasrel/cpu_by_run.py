@@ -5,7 +5,7 @@
 Runs COMMAND and, every POLL seconds until it ends, reads the user and system time of every process
 below it from /proc/PID/stat, with the folder it runs in. A process is counted at the last reading
 before it ends, so up to POLL seconds of each one can be missed; the table says how many processes
-were read and gives the command's own total from os.wait4 beside the sum. Each process is booked to
+were read and gives the command's own total from os.times beside the sum. Each process is booked to
 the run folder it works in under BUILD_SIGNOFF_DIR (NAME/spec/BENCH/CORNER, a planted fault's folder,
 or the cells and DRC folders), and anything else to 'other'.
 """

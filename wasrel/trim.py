@@ -7,13 +7,13 @@ last whole cycles.
 
 import argparse
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+from wasrel import jitter
 from wasrel.waves import WaveError, crossings, read_wrdata, signal
 
 TARGET_HZ = 48e6
@@ -205,7 +205,6 @@ class Runner:
 
     def __init__(self, work, header, netlist, root):
         self.work, self.header, self.netlist, self.root = Path(work), header, netlist, root
-        self.ngspice = os.environ.get("NGSPICE", "ngspice")
         self.spiceinit = Path(header).with_name(".spiceinit")
 
     def waves(self, code, vdd, temp, probes=("v(clk_raw)",)):
@@ -215,8 +214,6 @@ class Runner:
         link = folder / COUNTER_LINK
         if not link.is_symlink():
             link.symlink_to(Path(self.root, COUNTER).resolve())
-        if self.spiceinit.is_file():
-            (folder / ".spiceinit").write_text(self.spiceinit.read_text())
         self.ngspice_run(folder, "seed", deck_text(self.header, self.netlist, self.root, code, vdd, temp, seed=True))
         nodeset = nodeset_lines(folder / "seed.raw")
         (folder / "seed.raw").unlink()     # 3.5 MB of every vector; its node voltages are in run.sp
@@ -228,12 +225,11 @@ class Runner:
             raise TrimError(f"{folder}: {error}") from None
 
     def ngspice_run(self, folder, name, text):
-        (folder / f"{name}.sp").write_text(text)
-        with (folder / f"{name}.log").open("w") as log:
-            done = subprocess.run([self.ngspice, "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT)
-        if done.returncode != 0:
-            raise TrimError(f"ngspice failed on {folder / name}.sp (exit {done.returncode})")
+        """One deck in the run's folder, with the configuration's .spiceinit beside it."""
+        try:
+            jitter.run_deck(folder, name, text, self.spiceinit)
+        except jitter.JitterError as error:
+            raise TrimError(str(error)) from None
 
     def frequency(self, code, vdd, temp):
         waves = self.waves(code, vdd, temp)
