@@ -273,3 +273,48 @@ the other, on 8 cores:
 Together 121.9 CPU-minutes, 28 under the budget; the sum of the processes read is within 3% of the
 configurations' own totals. No command or deck ran past 9 minutes of one core. .ci/run prints the
 wall and processor time of the whole check at its end, which runs both configurations at once.
+
+With the supply-edge bench
+--------------------------
+
+The edge bench (wasrel.edge, one 582 ns whole-oscillator run from the operating point at each
+corner) came with the quiet-bias work, and the cascode bias gained its MIM and a replica at twice the
+current. The sign-off that make record keeps with them (runs/signoff_run.txt, runs/cpu_wasrel.txt)
+shared the machine with the start study's runs for part of its time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU-min before
+     - CPU-min now
+     - Notes
+   * - osc
+     - 38.0
+     - 42.0
+     - the same 19 runs of 530 ns
+   * - trim
+     - 24.9
+     - 28.3
+     - 9.0 to 9.9 min a corner, the longest command
+   * - model, powerup, wake, steps
+     - 42.2
+     - 43.6
+     -
+   * - edge
+     -
+     - 8.7
+     - 159 to 188 s a corner
+   * - mirror, pinloop, faults, the rest
+     - 9.4
+     - 9.2
+     -
+   * - wasrel_core
+     - 6.1
+     - 6.1
+     -
+
+Together 139.2 CPU-minutes, 11 under the budget, in 20.7 minutes of wall time for wasrel and 2.1
+for wasrel_core. The osc and trim runs took 11 and 14% more processor time than in the record
+before; whether the shared machine or the changed bias cell is the cause was not separated. The
+clean-clone CI run of this commit gives the check's own figure.

@@ -12,8 +12,11 @@ NMOS went from 2.76 to 2.88 um under M5. The drawn core was then read again (D1 
 that followed (a comparator on mirrored currents in every stage, the pin amplifier's tail at half the
 density, a start hold in the bias cell) was reviewed by hand calculation before it was built, by a
 reviewer who had no part in it, with the specification and the architecture; its findings are C1 to C3
-and T1 and T2. Of the review of the repaired comparator, E6 (the CI time) is covered here; E1 to E5
-and E7 belong to later work. The table keeps each finding that held, its failing case, its severity,
+and T1 and T2. Of the review of the repaired comparator, E6 (the CI time) is covered here; E1 to E3
+belong to later work, and E4, E5 and E7 are open with the review of the quiet-bias plan (Q1 to Q4),
+the start study that followed it (doc/failures/quiet-bias-start.rst) and the review of that study's
+starts by hand calculation, by a reviewer who had no part in them, with the specification and the
+architecture (V1 to V7). The table keeps each finding that held, its failing case, its severity,
 what was done about it and what covers it now. Figures are from the drawn and extracted core with the
 other cells as schematics, in the run of signoff run signoff/wasrel.toml recorded by make record in
 runs/signoff_run.txt and runs/signoff_figures.txt, unless a row names another run.
@@ -34,9 +37,9 @@ runs/signoff_run.txt and runs/signoff_figures.txt, unless a row names another ru
      - A diode-connected discharge NMOS on a switch NMOS parks the node near V_on. Parked at V_on the
        ratio was still 0.56 (doc/failures/charge-ratio-park.rst), so the diode parks the node about 80
        mV above its mid-ramp level, which cancels the gate kick.
-     - osc.charge_ratio, both ramps, every corner (row charge): 0.932 to 1.026, and 0.857 to 1.092 over
+     - osc.charge_ratio, both ramps, every corner (row charge): 0.908 to 1.023, and 0.839 to 1.069 over
        the 16 mismatch samples at tt. The drawn core alone (row core_charge of signoff/wasrel_core.toml,
-       runs/signoff_core_run.txt): 0.976 to 1.166. Both benches take the figure in their post scripts
+       runs/signoff_core_run.txt): 0.990 to 1.197. Both benches take the figure in their post scripts
        since the CI-time work (doc/failures/charge-measure.rst). The planted fault that removes both
        discharge NMOS devices from the schematic and the layout is caught by core_charge. Codes 0 and 31
        are in D6.
@@ -46,13 +49,13 @@ runs/signoff_run.txt and runs/signoff_figures.txt, unless a row names another ru
      - serious
      - A series NMOS disconnects the pin and an NMOS on pd clamps it to vss, so the sink draws
        from vss. The bench sinks through a kit NMOS mirror with 10 MOhm beside it.
-     - pd.idd_ua at ff_hot (row idd_pd): 1.16 uA (the pin follower's leakage, M4); pd.iref_pin_mv
+     - pd.idd_ua at ff_hot (row idd_pd): 1.17 uA (the pin follower's leakage, M4); pd.iref_pin_mv
        0.23 mV; osc.iref_ua at every corner: 9.99 uA at tt, 9.78 at ss_cold, 10.18 at ff_hot.
    * - R3
      - A 32-cycle count with a first edge after 110 ns ends the first clk cycle near 780 ns.
      - serious
      - The counter counts 8 cycles (parameter CYCLES) and wake_ns is taken on clk.
-     - osc.wake_ns at every corner (row wake): 294.6 to 396.7 ns, with the start hold of D1.
+     - osc.wake_ns at every corner (row wake): 295.6 to 399.4 ns, with the start hold of D1.
    * - R4
      - At ss_cold a series PMOS and a stacked cascode diode leave the reference diode about 5 uA
        and put the cascode gate near -0.05 V; about 23 MHz at code 16.
@@ -67,23 +70,23 @@ runs/signoff_run.txt and runs/signoff_figures.txt, unless a row names another ru
      - serious
      - The loop delay came out at 1.26 ns at tt (doc/failures/loop-delay.rst), and the ramp
        capacitors are sized from it, so code 16 sits at 48 MHz at tt; with the comparator of D3
-       the loop delay is 1.29 ns at tt and the capacitors are 23.15 um. Its supply dependence was
+       the loop delay is 1.28 ns at tt and the capacitors are 23.15 um. Its supply dependence was
        closed by the comparator of D2 and D3 (doc/frequency-budget.rst).
-     - osc.freq_mhz at tt (row function_tt): 47.97 MHz. trim.freq_error_pct (row freq_error):
-       0.31 to 0.73%.
+     - osc.freq_mhz at tt (row function_tt): 47.96 MHz. trim.freq_error_pct (row freq_error):
+       0.32 to 0.72%.
    * - R6
      - Comparator noise of about 0.8 mV makes 28 ps of period jitter at 25 uA.
      - minor
      - Budget corrected; the comparator's resistor-loaded first stage has a gain near 6.4.
-     - jitter.period_jitter_ps at tt (row jitter): 22.77 ps on the extracted core (comparator 5.5,
-       ramp current 11.6, reset 1.7 a half period, the common current noise added linearly, D4)
-       and 23.67 ps on the schematic, an estimate from .noise.
+     - jitter.period_jitter_ps at tt (row jitter): 22.58 ps on the extracted core (comparator 5.5,
+       ramp current 11.5, reset 1.7 a half period, the common current noise added linearly, D4)
+       and 23.50 ps on the schematic, an estimate from .noise.
    * - R7
      - Half a trim step at code 8 is 0.74%, and the loop delay grows by more than 0.1 ns at 105 C
        and 1.08 V.
      - minor
      - Budget corrected.
-     - trim.freq_error_pct: 0.31 to 0.73%; the trimmed codes are 16, 26 and 7 at tt, ss_cold and
+     - trim.freq_error_pct: 0.32 to 0.72%; the trimmed codes are 16, 26 and 7 at tt, ss_cold and
        ff_hot. The model's steps (project rows trim_step_largest and trim_step_smallest): 0.95 to
        1.49% at every corner.
    * - R8
@@ -91,13 +94,13 @@ runs/signoff_run.txt and runs/signoff_figures.txt, unless a row names another ru
      - minor
      - No fix: the SoC moves its clock off clk before it raises pd, as the README says.
      - make pd-entry (runs/pd_entry.txt): a kit flip-flop and three delay gates raise pd 1.18 to
-       1.83 ns after a clk_raw edge, and the clk pulse in flight is cut to 1.33 ns at ff_hot,
-       1.59 ns at tt and 2.17 ns at ss_cold; clk and clk_raw then stay low.
+       1.84 ns after a clk_raw edge, and the clk pulse in flight is cut to 1.34 ns at ff_hot,
+       1.60 ns at tt and 2.19 ns at ss_cold; clk and clk_raw then stay low.
    * - R9
      - Counted from the start of a 1 us supply ramp, start_ns cannot meet 500 ns.
      - minor
      - Counted from vdd reaching 1.08 V, on clk_raw.
-     - powerup.start_ns at every corner (row startup): 26.6 to 44.7 ns.
+     - powerup.start_ns at every corner (row startup): 22.3 to 38.9 ns.
    * - Second review, case 1
      - Power-down clamps that leave a comparator's first stage at its fired level let the second
        stage's load pull S or R high on release before the first stage recovers; with mismatch
@@ -110,7 +113,7 @@ runs/signoff_run.txt and runs/signoff_figures.txt, unless a row names another ru
      - The comparator's block bench comp (benches/blocks/wasrel_comp.sp) releases pd with the
        ramp at 0 V and holdb 100 ns later, while vbp settles; project row comp_wake_peak (at most
        100 mV): 1.26 to 2.26 mV, on the comparator's schematic. osc.min_pulse_pct is also held
-       over the 16-sample mismatch run (project row wake_min_pulse_mismatch): at least 48.68%.
+       over the 16-sample mismatch run (project row wake_min_pulse_mismatch): at least 48.52%.
    * - Second review, case 2
      - With pd low through a supply ramp the counter's flops have no reset, so en and ready can
        come up high and pass unsettled cycles at once.
@@ -128,7 +131,7 @@ runs/signoff_run.txt and runs/signoff_figures.txt, unless a row names another ru
        does not follow vdd and leaves the sink about 0.39 V. The loop delay's supply coefficient
        was cut (faster phase gates, a low-tripping first inverter in the comparator), and the
        frequency budget is measured per source (doc/frequency-budget.rst).
-     - trim.freq_error_pct (row freq_error): 0.31% at tt, 0.73% at ss_cold, 0.64% at ff_hot, and
+     - trim.freq_error_pct (row freq_error): 0.32% at tt, 0.72% at ss_cold, 0.61% at ff_hot, and
        the stretch row (1.5%) is met. pinloop.pin_mv (row pin_voltage): 390.2 to 398.9 mV.
    * - F2
      - The switch node reached 0.86 V at ss_cold, 1.08 V, leaving the mirror's base and cascode
@@ -147,8 +150,8 @@ runs/signoff_run.txt and runs/signoff_figures.txt, unless a row names another ru
      - The shorter loop delay widens the reach. The trim search over four mismatch seeds at
        ss_cold is recorded by make crossings in runs/crossings.txt, and the reach at every corner
        by the model (make model-record, runs/model.txt, and the datasheet's trim table).
-     - trim.trim_code at ss_cold (row freq_error): 26 of 31; codes 24 to 26 and 0.49 to 0.82%
-       over the four seeds. In the model at ss_cold, 1.2 V and 27 C, code 31 gives 50.34 MHz
+     - trim.trim_code at ss_cold (row freq_error): 26 of 31; codes 23 to 26 and 0.78 to 0.88%
+       over the four seeds. In the model at ss_cold, 1.2 V and 27 C, code 31 gives 50.33 MHz
        (+4.9%).
    * - F4
      - The leaf schematics were columns of devices joined by labels.
@@ -164,7 +167,7 @@ runs/signoff_run.txt and runs/signoff_figures.txt, unless a row names another ru
      - The mirror dominated the jitter estimate (16.2 of 25.1 ps).
      - minor
      - No change of its own; the extracted ramp current term is 13.5 ps.
-     - jitter.current_ps: 11.57 ps at tt, of which 9.63 ps common to both branches (D4).
+     - jitter.current_ps: 11.47 ps at tt, of which 9.51 ps common to both branches (D4).
    * - S1
      - With both comparators high and pd low, the first candidate's phase gates (g_b = NOT[(r OR
        qb) AND rbb AND pdb]) held both switches closed and both resets released, a stable state
@@ -185,7 +188,7 @@ runs/signoff_run.txt and runs/signoff_figures.txt, unless a row names another ru
      - vbpc is pulled to vss in power-down and its PMOS diode opened, so the reference restarts
        as a plain diode. The charge that the pin's wiring takes on release still lifts the
        reference current at ss_cold.
-     - pinloop.overshoot_pct (project row pin_loop_overshoot, at most 25%): 0.0 to 9.8% with
+     - pinloop.overshoot_pct (project row pin_loop_overshoot, at most 25%): 0.0 to 4.6% with
        0.2 pF on the pin. The first pulse after release is held by the start hold (D1).
    * - M2
      - vbpc from rhigh times current put the bases below their saturation voltage at tt, ff_hot
@@ -202,12 +205,12 @@ runs/signoff_run.txt and runs/signoff_figures.txt, unless a row names another ru
        output capacitor 0.6 pF; since D2 and T1 tail 32u/1u, pair 24u/0.5u in its own well,
        mirrors 4u/1u and 0.94 pF. The datasheet allows 0.2 pF on the pin.
      - pinloop at every corner (rows pin_loop_phase_margin, pin_loop_gain, pin_loop_startup):
-       62.0 to 76.6 degrees, 28.6 to 30.1 dB, settled in 118 to 182 ns.
+       62.0 to 76.6 degrees, 28.6 to 30.1 dB, settled in 137 to 184 ns.
    * - M4
      - MSER leaked 0.69 uA in power-down at ff_hot.
      - minor
      - MSER halved to 10u/0.5u.
-     - pd.idd_ua at ff_hot (row idd_pd): 1.16 uA.
+     - pd.idd_ua at ff_hot (row idd_pd): 1.17 uA.
    * - M5
      - The charge ratio rested on two cancelling charges of 6 to 8 fC, each fF on the switch node
        moving it by about 0.02.
@@ -216,19 +219,19 @@ runs/signoff_run.txt and runs/signoff_figures.txt, unless a row names another ru
        discharge NMOS was widened to park near the switch's conducting level. On the extracted
        core the switch node carries about 120 fF and the ratio depends on the relation of the two
        gate edges (doc/failures/charge-ratio-extracted.rst).
-     - row charge (0.932 to 1.026) and row core_charge (0.976 to 1.166). The core bench missed
+     - row charge (0.908 to 1.023) and row core_charge (0.990 to 1.197). The core bench missed
        at ff, 1.08 V, 105 C with 1.327; after the attempts recorded in
        doc/failures/charge-ratio-extracted.rst the discharge NMOS is 2.88 um. With the comparator
        of D3 the whole oscillator fell at ss_cold and the dummies' driver was weakened
        (doc/failures/charge-ratio-comparator.rst); at the crossings (runs/crossings.txt) the
-       whole oscillator gives 0.933 to 1.138 and the core bench 0.962 to 1.269, 0.031 under the
+       whole oscillator gives 0.908 to 1.132 and the core bench 0.970 to 1.297, 0.003 under the
        limit at ff, 1.08 V, 105 C.
    * - M6
      - With 0.5 pF on the pin, the amplifier's noise reaches the mirror; the jitter bench had
        about 10 fF there.
      - minor
      - The jitter bench's pin carries 0.2 pF, the datasheet's limit, with the amplifier in the loop.
-     - jitter.period_jitter_ps: 22.77 ps.
+     - jitter.period_jitter_ps: 22.58 ps.
    * - M7
      - The plan's own figures overran the loop-delay, temperature and mirror lines of the budget.
      - minor
@@ -247,10 +250,10 @@ runs/signoff_run.txt and runs/signoff_figures.txt, unless a row names another ru
        ramps in reset) and holdb clamps both comparators at not-fired. The current starts only with the
        bias, so the hold ends 60 to 70 ns after the mirror current does, once it has settled.
      - osc.min_pulse_pct (rows wake_min_pulse and project row wake_min_pulse_margin, at least 44%):
-       49.04 to 49.58% over the three corners, 48.86 to 49.64% at the crossings (runs/crossings.txt).
-       Over 16 mismatch samples: 48.68 to 49.71% at tt on the osc bench (project row
-       wake_min_pulse_mismatch) and 48.42 to 49.46% at ss_cold on the wake bench, a 300 ns deck of the
-       first cycles (project row wake_min_pulse_cold_mismatch). osc.wake_ns (row wake): 294.6 to 396.7
+       48.99 to 49.53% over the three corners, 48.80 to 49.59% at the crossings (runs/crossings.txt).
+       Over 16 mismatch samples: 48.52 to 49.89% at tt on the osc bench (project row
+       wake_min_pulse_mismatch) and 48.45 to 49.35% at ss_cold on the wake bench, a 300 ns deck of the
+       first cycles (project row wake_min_pulse_cold_mismatch). osc.wake_ns (row wake): 295.6 to 399.4
        ns, against 225.5 to 302.8 ns before the hold.
    * - D2
      - At ss_cold, 1.08 V, with both inputs at 0.4 V the comparator's tail (24u/0.5u) had Vsd of 0.131
@@ -263,8 +266,8 @@ runs/signoff_run.txt and runs/signoff_figures.txt, unless a row names another ru
      - Project rows on headroom.*_margin_mv at 1.08 V at every corner (at least 40 mV for the tails, 20
        mV for the pin amplifier's output branch): comparator first tail 61.4 to 216.9 mV, second tail
        93.6 to 332.1 mV, pin amplifier tail 89.4 to 111.6 mV, output branch 66.4 to 96.5 mV. The loop
-       delay's supply term fell to 0.58, 0.72 and 0.43% of the half period at tt, ss_cold and ff_hot, of
-       which the comparator is 0.13, 0.18 and 0.04% (runs/budget.txt, doc/frequency-budget.rst).
+       delay's supply term fell to 0.55, 0.67 and 0.41% of the half period at tt, ss_cold and ff_hot, of
+       which the comparator is 0.14, 0.19 and 0.05% (runs/budget.txt, doc/frequency-budget.rst).
    * - D3
      - The comparator's second stage took its gate from the resistor-loaded first stage, so its current
        followed the resistors and the NMOS threshold: 44.5 to 144.5 uA and 0.72 to 1.51 ns across the
@@ -277,8 +280,8 @@ runs/signoff_run.txt and runs/signoff_figures.txt, unless a row names another ru
        candidates that were dropped.
      - Project rows comp_current (at most 100 uA) and comp_delay (at most 1000 ps) on the comparator's
        block bench: 69.3 to 75.8 uA and 406 to 789 ps over the three corners, 67.3 to 76.8 uA and 376 to
-       789 ps at the crossings (runs/crossings.txt). The macro draws 352.9 uA at tt, 304.8 at ss_cold
-       and 441.1 at ff_hot at the three corners and 382.7 uA at ff with wcs passives
+       789 ps at the crossings (runs/crossings.txt). The macro draws 358.5 uA at tt, 309.8 at ss_cold
+       and 447.2 at ff_hot at the three corners and 388.8 uA at ff with wcs passives
        (runs/crossings.txt).
    * - D4
      - The jitter bench added the two half periods in quadrature, although the noise of the shared
@@ -287,7 +290,7 @@ runs/signoff_run.txt and runs/signoff_figures.txt, unless a row names another ru
      - A .noise run on the difference of the two branch currents gives the branch-own part; the
        rest is common and is added linearly over the two halves, an upper bound above 1/T.
      - jitter.period_jitter_ps and period_jitter_schematic_ps (rows jitter and jitter_schematic):
-       22.77 and 23.67 ps at tt; the 20 ps stretch row is missed.
+       22.58 and 23.50 ps at tt; the 20 ps stretch row is missed.
    * - D5
      - The binary legs are not centred on the base in the mirror array, and the extracted core
        puts 123.2 fF on ia and 108.8 fF on ib (2.17 fF between them).
@@ -305,10 +308,10 @@ runs/signoff_run.txt and runs/signoff_figures.txt, unless a row names another ru
        only once g_a is within about 0.18 V of vss, and the latch's three-high pull-down took 68 ps
        of the 200 ps window to get there. Its stacks are 7.5u instead of 3u
        (doc/failures/charge-ratio-codes.rst, with the attempts).
-     - make charge-codes (runs/charge_codes.txt): 0.790 to 0.907 at code 0 and 1.012 to 1.107 at code 31
-       over the three corners (lowest at ss_cold, code 0), and 0.984 to 1.225 at ff, 1.08 V, 105 C,
+     - make charge-codes (runs/charge_codes.txt): 0.766 to 0.901 at code 0 and 0.997 to 1.106 at code 31
+       over the three corners (lowest at ss_cold, code 0), and 0.980 to 1.221 at ff, 1.08 V, 105 C,
        within 0.7 to 1.3 everywhere. make vref-late (runs/powerup_vref_late.txt): with vref held at 0 V
-       until 1.5 us, clk_raw settles 90.7, 115.9 and 91.4 ns after vref arrives at tt, ss_cold and
+       until 1.5 us, clk_raw settles 90.8, 98.8 and 91.5 ns after vref arrives at tt, ss_cold and
        ff_hot, with 8 held cycles, no clk edge before por is released and ready high.
    * - C1
      - The 3:1 ratio at node x makes the comparator fire 9 to 29 mV below vref, and this early
@@ -320,9 +323,9 @@ runs/signoff_run.txt and runs/signoff_figures.txt, unless a row names another ru
        and moved the frequency more over supply and temperature (0.90 to 0.94% and 1.51 to
        1.96% against 0.40 to 0.56%); over four mismatch seeds the chosen sizes moved the
        frequency by up to 0.5% from -40 to 105 C (doc/failures/comparator-supply.rst).
-     - freq_error at every corner (row freq_error and its stretch row): 0.31, 0.73 and 0.64% at
-       tt, ss_cold and ff_hot; the trim search over four mismatch seeds at ss_cold: codes 24 to 26,
-       0.49 to 0.82% after trim (make crossings, runs/crossings.txt).
+     - freq_error at every corner (row freq_error and its stretch row): 0.32, 0.72 and 0.61% at
+       tt, ss_cold and ff_hot; the trim search over four mismatch seeds at ss_cold: codes 23 to 26,
+       0.78 to 0.88% after trim (make crossings, runs/crossings.txt).
    * - C2
      - At the trip point the second pair's M3 is out of saturation at tt (Vsd 0.135 V against
        0.164 V) and ff_hot (0.085 against 0.199 V), which lowers the second stage's gain.
@@ -345,7 +348,7 @@ runs/signoff_run.txt and runs/signoff_figures.txt, unless a row names another ru
      - The amplifier's NMOS mirrors at 4u/1u (from 4u/2u), its PMOS mirror at 4u/1u and the
        output capacitor at 25 um (0.94 pF).
      - pinloop with 0.2 pF on iref (rows pin_loop_phase_margin, pin_loop_startup,
-       pin_loop_overshoot): 62.0 to 76.6 degrees, settled in 118 to 182 ns, overshoot 0.0 to 9.8%.
+       pin_loop_overshoot): 62.0 to 76.6 degrees, settled in 137 to 184 ns, overshoot 0.0 to 4.6%.
    * - T2
      - MA8 and MA5, the pin amplifier's output branch, sat below saturation at ss with bcs
        passives and at ff, 1.08 V, 105 C, and the margin row covered the tails only.
@@ -362,9 +365,117 @@ runs/signoff_run.txt and runs/signoff_figures.txt, unless a row names another ru
        the charge figure comes from the post scripts (doc/failures/charge-measure.rst), and the
        planted fault on the mirror legs reruns its row at tt alone (doc/ci-time.rst, with the
        figures before and after each change).
-     - make record (runs/cpu_wasrel.txt, runs/cpu_wasrel_core.txt): 115.8 and 6.1 CPU-minutes,
-       the longest command 8.8 minutes of one core (trim at ff_hot). .ci/run prints the whole
+     - make record (runs/cpu_wasrel.txt, runs/cpu_wasrel_core.txt): 133.1 and 6.1 CPU-minutes,
+       the longest command 9.9 minutes of one core (trim at ff_hot). .ci/run prints the whole
        check's wall and processor time.
+   * - E4
+     - The common current noise of the reference branch and the pin loop, which both mirrors share,
+       is 9.6 ps of each half period at tt and 72% of the variance of the 22.8 ps period jitter.
+     - serious (the aims)
+     - Open. The filter on vbp that removes it needs a start that charges its capacitor in time and
+       leaves the line within about 0.3 mV; three starts were built and none holds the mirror
+       current within 1% at 200 ns at every corner (doc/failures/quiet-bias-start.rst).
+     - jitter (estimate, rows jitter_aim and jitter_aim_schematic, at most 15 ps, in
+       signoff/pending): 22.58 and 23.50 ps, configured and schematic.
+   * - E5
+     - The start hold adds about 90 ns: wake 295 to 396 ns, pin_loop_startup 182 of 200 ns at
+       ss_cold.
+     - minor
+     - Open, with the filter's start: a hold that ends on the bias settled is part of each of the
+       three studied starts.
+     - wake (at most 500 ns): 295.6 to 399.4 ns; pin_loop_startup (at most 200 ns): 136.7 to
+       183.7 ns.
+   * - E7
+     - A 100 mV supply step of 1 ns moves vdd - vbp by 5 to 6 mV and vdd - vbpc by up to 45 mV at
+       ss_cold, and the period that holds it is 4 to 5% long or short.
+     - serious
+     - vbpc has 0.49 pF of MIM to vdd and its replica twice the current; in an AC run of the
+       pin-loop bench outside the records, 15% of a supply step reaches vdd - vbpc at 100 MHz, 45%
+       before. vbp waits for the filter (E4).
+     - edge bench (project row supply_edge, at most 1%, in signoff/pending): 4.00% at tt, 4.66% at
+       ss_cold, 3.69% at ff_hot (4.86% at ss_cold before the vbpc capacitor, a signoff sim of the
+       edge bench outside the records).
+   * - Q1
+     - 7 pF on vbp charged by iref's 10 uA takes about 0.67 us against 0.19 us today.
+     - serious
+     - Confirmed by study C, the filter bypassed during the hold with the line's capacitance kept at
+       today's 2.45 pF; a PMOS capacitor cut in power-down drifts about 0.3 mV/us at ff_hot on its
+       gate current (V1 to V7 below). Open with E4.
+     - runs/start_study.txt (make start-study).
+   * - Q2
+     - A corner of 4.8 MHz leaves 17.5 ps; 1 MHz on 7 pF reaches about 15 ps.
+     - serious
+     - Open with E4. The recorded tt spectra with the filter applied by hand give 14.9 ps for
+       6.4 pF and 15 kOhm, and 15.8 ps with the resistor shorted.
+     - jitter rows as in E4.
+   * - Q3
+     - About 0.1 pF of vbp's capacitance goes to nodes other than vdd, so 7 pF leaves 1.3% of a
+       supply step on the current.
+     - serious
+     - Measured 0.13 pF of 2.45 pF at ss_cold, most of it the comparator tails'; the studied starts
+       put the tails on a bias of their own. Open with E4.
+     - edge bench as in E7.
+   * - Q4
+     - A filter in an upper level would not be seen by the benches that place the bias leaves.
+     - serious
+     - The filter, when built, goes into the wasrel_bias schematic; the vbpc capacitor is there now.
+     - every bench that places wasrel_bias.
+   * - V1
+     - The start budgets used a reference gm/I of 9/V at ss_cold and up to 20/V at ff_hot. The kit
+       gives 14.0/V (ss_cold), 12.1/V (tt) and 10.5/V (ff_hot) for MREF at 10 uA, so ss_cold is the
+       corner for line accuracy: 1% of current is 0.71 mV there.
+     - minor
+     - The budgets of the next start use the model's figures at each corner.
+     - Operating points of MREF, repeated on the bias cell that is built.
+   * - V2
+     - A filter with its corner at 1 MHz lets any error left at the end of the hold decay with
+       159 ns whatever its form, so a hold that ends after 200 ns can never meet the 1% row, and one
+       that ends at 150 ns may leave only 1.37% (0.98 mV at ss_cold) for offset, mismatch and switch
+       charge together.
+     - serious
+     - The hold must end near 150 ns at ss_cold, on a test that the line has settled.
+     - The start decks print the hold's end and the line less the reference node
+       (runs/start_study.txt).
+   * - V3
+     - The replica booster settles where five devices agree: MREF, the booster's PMOS, the PMOS copy,
+       and the sink's NMOS input and output. At the study's sizes that is 3.5 mV sigma on the line at
+       ss_cold (4.9% of current), and its gate switches put 7 to 21 fC on the line against about
+       2 fC.
+     - serious
+     - Dropped; about sixty times the area would be needed.
+     - runs/start_study.txt (studies A and B).
+   * - V4
+     - Every junction of a start circuit on the line is capacitance to vss: the study's switches raise
+       the line's vss-referred capacitance from 41 to about 89 fF, 1.3% of a supply step on 7 pF.
+     - serious
+     - A start whose only device on the line is one small pull-down drain (about 1 fF).
+     - The edge bench (supply_edge) once the filter is built.
+   * - V5
+     - An amplifier that holds the line at the reference node puts its own offset on the line one for
+       one: 1.2 mV sigma for a 20u/1u PMOS pair, 5% of current at 3 sigma at ss_cold.
+     - serious
+     - Not built; twelve times the area, left on after the hold, would be needed.
+     - A fixed-seed mismatch run of the start deck at ss_cold.
+   * - V6
+     - With MREF's gate on the filtered line (a regulated reference), the corner becomes
+       gm/(2 pi C): 1 MHz at tt needs 19.3 pF, and the line still slews on iref's 10 uA without a
+       start.
+     - serious as stated
+     - The form that closes on paper: the current error appears across the filter resistor as R
+       times delta I, so a start amplifier across R (20u/1u PMOS pair, 1.2 mV sigma) leaves 0.34% of
+       current at 35 kOhm, and drives only a 1u/0.13u pull-down on the line whose gate is switched
+       off at the end (about 7 uV). The comparator tails can stay on vbp (0.44% share on 19.3 pF).
+       It has no margin at ss_cold by hand (0.94% at 200 ns with a 3 sigma offset). Built as
+       study D, its pull-down outran its amplifier and the line ran past its working point at every
+       corner.
+     - runs/start_study.txt (study D): settled in 774 to 817 ns against 200.
+   * - V7
+     - A smaller capacitor with the comparator tails on their own bias: 2.45 pF leaves 1.67% of a
+       supply step (2.3% of current at ss_cold) and 16.5 ps of jitter; both aims need at least about
+       5.8 pF.
+     - serious
+     - Sizes C at 6 pF or more for the plan's form; it does not solve the start.
+     - The jitter and edge benches at the chosen capacitance.
 
 Findings found sound in the plan (the frequency equation and trim reach, the latch polarity and
 release order, the charge switch staying off when its source and drain swap, the leakage of the
@@ -377,3 +488,9 @@ no zero-current state), the headroom of MSER, MREFC and the amplifier at ss_cold
 iref), and the break-before-make order of each ramp's switch and reset at power-down entry, at
 release and on the early start. It did not simulate the circuits, and it did not cover mismatch,
 layout, extraction, the counter or the CI time.
+
+The review of the study's starts checked and found sound the gate current of a PMOS filter
+capacitor at the line's own working point: 1.46 nA for 4.6 pF at ff_hot (the study's 8.1 nA was at
+0.6 V), 33 uV across 15 kOhm. It ran operating points, capacitive shares and gate currents only;
+no transient of any start, no jitter bench and no mismatch run, and its mismatch figures are hand
+calculations from the kit's mismatch coefficients.

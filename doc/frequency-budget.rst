@@ -34,29 +34,29 @@ figure is the largest departure over the nine points of supply and temperature f
      - 0.09%
    * - Loop delay against supply at 27 C, over the half period
      - 0.8%
-     - 0.58%
-     - 0.72%
-     - 0.43%
+     - 0.55%
+     - 0.67%
+     - 0.41%
    * - of which the comparator (ramp at vref to its output)
      -
-     - 0.13%
-     - 0.18%
-     - 0.04%
+     - 0.14%
+     - 0.19%
+     - 0.05%
    * - of which the latch and phase gate (comparator output to the other switch's gate)
      -
-     - 0.45%
-     - 0.53%
-     - 0.39%
+     - 0.41%
+     - 0.48%
+     - 0.36%
    * - Loop delay against temperature at 1.2 V, over the half period
      - (in the line above)
-     - 0.74%
-     - 0.32%
-     - 1.37%
+     - 0.77%
+     - 0.34%
+     - 1.42%
    * - Frequency against temperature at 1.2 V, all causes
      - 0.5%
-     - 0.15%
-     - 0.10%
+     - 0.14%
      - 0.13%
+     - 0.17%
    * - Frequency over supply and temperature together
      -
      - 0.33%
@@ -68,9 +68,9 @@ figure is the largest departure over the nine points of supply and temperature f
      - 0.93%
      - 0.77%
 
-The loop delay at 1.2 V and 27 C is 1.29 ns at tt, 1.42 ns at ss_cold and 1.14 ns at ff_hot, of which
-the comparator takes 1.08, 1.18 and 0.96 ns. The trim bench, which picks the code itself, gives 0.36%
-at tt (code 16), 0.70% at ss_cold (code 26) and 0.52% at ff_hot (code 7) in the recorded sign-off run
+The loop delay at 1.2 V and 27 C is 1.28 ns at tt, 1.41 ns at ss_cold and 1.13 ns at ff_hot, of which
+the comparator takes 1.09, 1.19 and 0.96 ns. The trim bench, which picks the code itself, gives 0.32%
+at tt (code 16), 0.72% at ss_cold (code 26) and 0.61% at ff_hot (code 7) in the recorded sign-off run
 (runs/signoff_run.txt).
 
 The loop delay still moves, but its parts now cancel:
@@ -85,3 +85,8 @@ The loop delay still moves, but its parts now cancel:
 - The pin line holds the sink's own temperature coefficient: the kit mirror in the bench works at
   0.4 V while its diode's Vgs falls with temperature. The macro cannot remove that part, and here it
   is partly cancelled by the loop delay.
+
+The mirror's cascode gate vbpc has 0.49 pF of MIM to vdd (18 x 18 um in wasrel_bias), so that a fast
+supply step moves it with the mirror's sources. It adds no frequency term: at DC it carries no
+current. The mirror gate vbp has no filter or decoupling yet, so a supply step still moves the period
+that holds it by up to 4.66% (edge bench, make record; doc/datasheet.md, Supply steps).

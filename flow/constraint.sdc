@@ -1,7 +1,7 @@
 current_design wasrel_wakeup
 
 # CLOCK
-# The fastest clk_raw is code 31 at ff_hot, 62.0 MHz (16.1 ns) in the model over the whole supply and
+# The fastest clk_raw is code 31 at ff_hot, 62.9 MHz (15.9 ns) in the model over the whole supply and
 # temperature grid (runs/model.txt), and 12 ns leaves margin. en is clocked on the falling edge, so the
 # path from the count into en gets half of this.
 set clk_period 12.0

@@ -78,9 +78,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 400 -270 0 0 {name=MNCL l=0.13u w=0.5u ng=1 m=1 m
 N 420 -240 420 -200 {}
 C {lab_pin.sym} 380 -270 0 0 {name=LGMNCL lab=pd}
 C {lab_pin.sym} 420 -270 2 0 {name=LBMNCL lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 -560 0 0 {name=MCBS l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 -480 0 0 {name=MCB l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 -360 0 0 {name=MNSK l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -560 0 0 {name=MCBS l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -480 0 0 {name=MCB l=1u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 -360 0 0 {name=MNSK l=1u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 500 -600 500 -590 {}
 N 500 -530 500 -510 {}
 N 500 -450 500 -420 {}
@@ -116,6 +116,9 @@ N 740 -300 760 -300 {}
 N 680 -480 740 -480 {}
 C {lab_pin.sym} 800 -540 2 0 {name=LBMPDP lab=vdd}
 C {lab_pin.sym} 800 -300 2 0 {name=LBMPDN lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 640 -300 0 0 {name=CBPC model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 640 -330 0 0 {name=LTCBPC lab=vbpc}
+C {lab_pin.sym} 640 -270 0 0 {name=LBCBPC lab=vdd}
 C {sg13g2_pr/cap_cpara.sym} 1000 -400 0 0 {name=CWVBP model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 1000 -430 0 0 {name=LTCWVBP lab=vbp}
 C {lab_pin.sym} 1000 -370 0 0 {name=LBCWVBP lab=vss}
@@ -127,7 +130,8 @@ C {lab_pin.sym} 1200 -430 0 0 {name=LTCWIREF lab=iref}
 C {lab_pin.sym} 1200 -370 0 0 {name=LBCWIREF lab=vss}
 T {reference branch cascoded like every output branch, so MREF works at the bases' Vsd} 20 -640 0 0 0.2 0.2 {}
 T {follower on the pin: its gate vg comes from wasrel_pinamp, which holds iref at vref} -200 -330 0 0 0.2 0.2 {}
-T {replica branch: a copy of iref into MCB, a PMOS diode of one unit at 1u/1u, sets vbpc so the bases keep their saturation voltage plus about 40 mV at every corner} 260 -660 0 0 0.2 0.2 {}
+T {replica branch: twice the MNDI current into MCB, two 1u/1u PMOS diode fingers, sets vbpc so the bases keep their saturation voltage plus about 40 mV at every corner} 260 -660 0 0 0.2 0.2 {}
+T {the MIM holds vbpc to vdd through a supply step (45% of the step at 100 MHz without it, 15% with it); twice the replica current keeps its settling after release as fast as before} 260 -690 0 0 0.2 0.2 {}
 T {in power-down vbpc is held at vss and MCB's source is opened, so the reference branch restarts as a plain diode} 460 -640 0 0 0.2 0.2 {}
 T {pin clamp: the SoC's sink draws from vss in power-down} 120 -240 0 0 0.2 0.2 {}
 T {estimated wire loads} 1000 -480 0 0 0.2 0.2 {}

@@ -122,11 +122,13 @@ SHUNT = "1e12"          # ohm from every node to ground in the measured run
 SEED_SHUNT = "1e9"      # ohm in the run that seeds its operating point
 
 
-def deck_text(header, netlist, root, code, vdd, temp, probes=("v(clk_raw)",), nodeset="", seed=False):
+def deck_text(header, netlist, root, code, vdd, temp, probes=("v(clk_raw)",), nodeset="", seed=False,
+              supply=None, run_ns=RUN_NS, bench="trim"):
     """One whole-oscillator deck from its operating point.
 
     seed=True gives the short run that solves the operating point with 1 GOhm shunts and writes it to
-    seed.raw; nodeset holds its node voltages as .nodeset lines for the measured run.
+    seed.raw; nodeset holds its node voltages as .nodeset lines for the measured run. supply replaces the
+    steady vdd source's value (a pwl that starts at vdd), and bench names the deck in its title line.
     """
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     saved = " ".join(probes)
@@ -136,9 +138,9 @@ def deck_text(header, netlist, root, code, vdd, temp, probes=("v(clk_raw)",), no
         analysis = (f"save {saved}\n"
                     "* Steps of at most 200 ps: the ramps are straight between the edges, where the error control\n"
                     "* sets the step.\n"
-                    f"tran 50p {RUN_NS}n 0 200p\n"
+                    f"tran 50p {run_ns}n 0 200p\n"
                     f"set wr_singlescale\nset wr_vecnames\nwrdata wave.txt {saved}\n")
-    return f"""* trim run: code {code}, {vdd} V, {temp} C{', operating point seed' if seed else ''}
+    return f"""* {bench} run: code {code}, {vdd} V, {temp} C{', operating point seed' if seed else ''}
 .include {header}
 .include {netlist}
 .temp {temp}
@@ -158,7 +160,7 @@ def deck_text(header, netlist, root, code, vdd, temp, probes=("v(clk_raw)",), no
 {nodeset}.param trim_code={code}
 {fixture(root)}
 
-vdd vdd_src 0 {vdd}
+vdd vdd_src 0 {vdd if supply is None else supply}
 rdd vdd_src vdd 0.5
 vpd pd_src 0 0
 rpd pd_src pd 1k
@@ -207,18 +209,20 @@ class Runner:
         self.work, self.header, self.netlist, self.root = Path(work), header, netlist, root
         self.spiceinit = Path(header).with_name(".spiceinit")
 
-    def waves(self, code, vdd, temp, probes=("v(clk_raw)",)):
+    def waves(self, code, vdd, temp, probes=("v(clk_raw)",), supply=None, run_ns=RUN_NS, bench="trim"):
         """The waveforms of one whole-oscillator run, with clk_raw and any other probes."""
+        options = dict(supply=supply, run_ns=run_ns, bench=bench)
         folder = self.work / f"code{code}_{vdd:g}V_{temp:g}C"
         folder.mkdir(parents=True, exist_ok=True)
         link = folder / COUNTER_LINK
         if not link.is_symlink():
             link.symlink_to(Path(self.root, COUNTER).resolve())
-        self.ngspice_run(folder, "seed", deck_text(self.header, self.netlist, self.root, code, vdd, temp, seed=True))
+        self.ngspice_run(folder, "seed", deck_text(self.header, self.netlist, self.root, code, vdd, temp, seed=True,
+                                                   **options))
         nodeset = nodeset_lines(folder / "seed.raw")
         (folder / "seed.raw").unlink()     # 3.5 MB of every vector; its node voltages are in run.sp
         self.ngspice_run(folder, "run", deck_text(self.header, self.netlist, self.root, code, vdd, temp, probes,
-                                                  nodeset=nodeset))
+                                                  nodeset=nodeset, **options))
         try:
             return read_wrdata(folder / "wave.txt")
         except WaveError as error:

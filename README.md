@@ -32,7 +32,9 @@ held high by one copy of the second stage's current and pulled down by three at 
 an inverter with a strong PMOS that answers about one threshold below vdd, so the delay hardly moves
 with the supply. A start hold in wasrel_bias (1 uA from vbp into a 9 um cap_cmim and an inverter)
 keeps the latch in its power-down state and both comparators at not-fired after pd falls, until
-the mirror current has settled, so the first half periods are whole.
+the mirror current has settled, so the first half periods are whole. The cascode gate vbpc has
+0.49 pF of MIM to vdd, so a fast supply step moves it with the mirror's sources; the mirror gate vbp
+is not yet filtered or decoupled (doc/failures/quiet-bias-start.rst, and the open list).
 
 The core (both mirror branches, the timing stage and both comparators) is drawn by one Magic
 script, layout/wasrel_core.tcl, and signed off in its own configuration, signoff/wasrel_core.toml
@@ -49,26 +51,27 @@ runs/signoff_core_run.txt for signoff/wasrel_core.toml. Corners are tt (1.2 V, 2
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt: frequency at code 16 (E) | 46.56 to 49.44 MHz | 47.97 | | | met |
-| function_corners: frequency at code 16 (E) | 40 to 57.6 MHz | 47.97 | 43.02 | 53.88 | met |
-| freq_error: error after trim over supply and temperature (E) | at most 3% (stretch 1.5%) | 0.31 (code 16) | 0.73 (code 26) | 0.64 (code 7) | met, stretch met |
-| untrimmed error at code 16 (E, reported) | none | 0.07% | 10.10% | 12.12% | reported |
-| duty (E) | 47 to 53% | 49.61 | 49.33 | 49.73 | met |
-| duty_mismatch, 16 samples at tt (E) | 47 to 53% | 48.91 to 50.30 | | | met |
-| charge, ramp a and b (E) | 0.7 to 1.3 | 0.932, 0.953 | 0.933, 0.946 | 0.986, 1.026 | met |
-| core_charge, the core alone (E) | 0.7 to 1.3 | 0.976 to 1.166 over the three corners | | | met |
-| idd_active (E) | at most 600 uA | 352.9 | | | met |
-| idd_pd (E) | at most 2 uA | | | 1.16 | met |
-| wake, on clk (E) | at most 500 ns | 340.5 | 396.7 | 294.6 | met |
-| wake_min_pulse (E) | at least 40% | 49.40 | 49.04 | 49.58 | met |
-| startup, from vdd at 1.08 V (E) | at most 500 ns | 27.4 | 44.7 | 26.6 | met |
-| jitter and jitter_schematic: period jitter, common current noise added linearly (estimate from .noise) | at most 40 ps (stretch 20) | 22.77 (E), 23.67 (S) | | | met; stretch missed |
-| model_agreement, worst of codes 0, 16 and 31 (M against E) | at most 1% | 0.37 | 0.63 | 0.31 | met |
+| function_tt: frequency at code 16 (E) | 46.56 to 49.44 MHz | 47.96 | | | met |
+| function_corners: frequency at code 16 (E) | 40 to 57.6 MHz | 47.96 | 43.02 | 53.86 | met |
+| freq_error: error after trim over supply and temperature (E) | at most 3% (stretch 1.5%) | 0.32 (code 16) | 0.72 (code 26) | 0.61 (code 7) | met, stretch met |
+| untrimmed error at code 16 (E, reported) | none | 0.08% | 10.11% | 12.09% | reported |
+| duty (E) | 47 to 53% | 49.56 | 49.27 | 49.67 | met |
+| duty_mismatch, 16 samples at tt (E) | 47 to 53% | 48.75 to 50.20 | | | met |
+| charge, ramp a and b (E) | 0.7 to 1.3 | 0.920, 0.940 | 0.908, 0.918 | 0.986, 1.023 | met |
+| core_charge, the core alone (E) | 0.7 to 1.3 | 0.990 to 1.197 over the three corners | | | met |
+| idd_active (E) | at most 600 uA | 358.5 | | | met |
+| idd_pd (E) | at most 2 uA | | | 1.17 | met |
+| wake, on clk (E) | at most 500 ns | 343.4 | 399.4 | 295.6 | met |
+| wake_min_pulse (E) | at least 40% | 49.35 | 48.99 | 49.53 | met |
+| startup, from vdd at 1.08 V (E) | at most 500 ns | 38.9 | 29.4 | 22.3 | met |
+| jitter and jitter_schematic: period jitter, common current noise added linearly (estimate from .noise) | at most 40 ps (stretch 20) | 22.58 (E), 23.50 (S) | | | met; stretch missed |
+| model_agreement, worst of codes 0, 16 and 31 (M against E) | at most 1% | 0.37 | 0.64 | 0.29 | met |
 | logic_bench, failures over 1800 releases on 9 model clocks | 0 | 0 | | | met |
 | logic_reset, unknown en or ready | 0 | 0 | | | met |
 | flow_violations (routing, antenna, DRC without density) | 0 | 0 | | | met |
 | flow_setup_slack, flow_hold_slack, worst of slow and fast, 5% derate | at least 0 ns | 4.99, 0.107 | | | met |
 | drawn core area | reported | 3402 um2 (58.5 x 58.2 um) | | | reported |
+| bias decoupling: MIM from vbpc to vdd in wasrel_bias (schematic, not drawn) | reported | 0.49 pF, 324 um2 (18 x 18 um); vbp has none yet | | | reported |
 | iref_ua into the macro (E, printed) | none | 9.99 | 9.78 | 10.18 | reported |
 
 E marks a figure on the extracted core (the other cells as schematics), S on schematics and M a
@@ -80,16 +83,18 @@ model figure. Project rows, in the same runs:
 | pinamp_tail_margin, pinamp_output_margin: at 1.08 V (S) | at least 40 and 20 mV | 104.6, 88.4 | 89.4, 66.4 | 111.6, 96.5 |
 | comp_current, comp_delay: one comparator on its block bench (S) | at most 100 uA, 1000 ps | 71.3, 652 | 69.3, 789 | 75.8, 406 |
 | comp_wake_peak: comparator output at release, ramp at 0 V (S) | at most 100 mV | 1.79 | 1.26 | 2.26 |
-| wake_min_pulse_margin: osc.min_pulse_pct (E) | at least 44% | 49.40 | 49.04 | 49.58 |
-| wake_min_pulse_mismatch: 16 samples at tt on the osc bench (E) | at least 40% | 48.68 | | |
-| wake_min_pulse_cold_mismatch: 16 samples at ss_cold on the wake bench (E) | at least 40% | | 48.42 | |
-| pin loop with 0.2 pF on iref: phase margin, gain, settling, overshoot (S, E core) | 45 deg, 20 dB, 200 ns, 25% | 70.3, 30.1, 118, 0.1 | 76.6, 28.6, 182, 9.8 | 62.0, 29.9, 143, 0.0 |
+| wake_min_pulse_margin: osc.min_pulse_pct (E) | at least 44% | 49.35 | 48.99 | 49.53 |
+| wake_min_pulse_mismatch: 16 samples at tt on the osc bench (E) | at least 40% | 48.52 | | |
+| wake_min_pulse_cold_mismatch: 16 samples at ss_cold on the wake bench (E) | at least 40% | | 48.45 | |
+| pin loop with 0.2 pF on iref: phase margin, gain, settling, overshoot (S, E core) | 45 deg, 20 dB, 200 ns, 25% | 70.3, 30.1, 137, 0.0 | 76.6, 28.6, 184, 4.6 | 62.0, 29.9, 144, 0.0 |
 | pin_voltage (S, E core) | at least 200 mV | 394.9 | 390.2 | 398.9 |
 | mirror_top: current at the top of the ramp at 1.08 V (E) | at least 0.99 | 0.9997 | 0.9995 | 0.9997 |
 | trim_step_largest, trim_step_smallest (M) | at most 2.0%, at least 0.5% | 1.48, 0.96 | 1.49, 0.96 | 1.47, 0.95 |
 | trim_step_smallest_tt, the planted fault's row (M) | at least 0.5% | 0.96 | | |
 | latch_both_fired_open, latch_both_fired_reset (S) | 0 | 0, 0 | 0, 0 | 0, 0 |
 | powerup_hold, powerup_no_early_clk, powerup_ready (E) | 8, 0, 1 | 8, 0, 1 | 8, 0, 1 | 8, 0, 1 |
+| supply_edge: largest change of one period, 100 mV supply step of 1 ns and back (E), open | at most 1% | 4.00 | 4.66 | 3.69 |
+| jitter_aim, jitter_aim_schematic: period jitter (E; S), open | at most 15 ps | 22.58; 23.50 | | |
 
 The core's layout rules: LU.b 1.59 um (at most 20), Metal1 wide-line space 0.37 um, Metal3 wide-line
 space 8.84 um, and no other wide-metal class with anything to measure. All four planted faults are
@@ -98,19 +103,20 @@ caught: the discharge NMOS removed (core_charge) and the dummy's gate labelled w
 (trim_step_smallest_tt, the smallest step at tt) and the counter's done compare at 7 (logic_bench)
 in signoff/wasrel.toml.
 
-The recorded sign-off runs of both configurations (make record) read SIGNOFF PASS, with every
-row met and all four planted faults caught. The sign-off of the design as committed is the CI run
+The recorded sign-off runs (make record) read SIGNOFF PASS for wasrel_core and SIGNOFF OPEN for
+wasrel, whose three failing rows (supply_edge, jitter_aim, jitter_aim_schematic) are all on the open
+list, signoff/pending; every other row is met and all four planted faults are caught. The sign-off of the design as committed is the CI run
 (doc/ci-time.rst).
 
 At the crossings (make crossings, runs/crossings.txt) the whole oscillator keeps a charge ratio of
-0.933 to 1.138, a narrowest pulse after release of 48.86 to 49.64% and draws at most 383.6 uA
+0.908 to 1.132, a narrowest pulse after release of 48.80 to 49.59% and draws at most 389.2 uA
 (ff_low); the comparator draws 67.3 to 76.8 uA and decides in 376 to 789 ps; the core alone gives
-0.962 to 1.269, with its highest at ff_low, 0.031 under the limit; and the trim search at ss_cold over
-four mismatch seeds picks codes 24 to 26 and leaves 0.49 to 0.82%. The charge ratio at codes 0 and 31
-(make charge-codes, runs/charge_codes.txt) is 0.790 to 0.907 at code 0 and 1.012 to 1.107 at code 31
-over the three corners (lowest at ss_cold, code 0), and 0.984 to 1.225 at ff, 1.08 V, 105 C, within
+0.970 to 1.297, with its highest at ff_low, 0.003 under the limit; and the trim search at ss_cold over
+four mismatch seeds picks codes 23 to 26 and leaves 0.78 to 0.88%. The charge ratio at codes 0 and 31
+(make charge-codes, runs/charge_codes.txt) is 0.766 to 0.901 at code 0 and 0.997 to 1.106 at code 31
+over the three corners (lowest at ss_cold, code 0), and 0.980 to 1.221 at ff, 1.08 V, 105 C, within
 0.7 to 1.3 everywhere. The supply ramp with vref arriving 0.5 us late (make vref-late,
-runs/powerup_vref_late.txt) settles 90.7, 115.9 and 91.4 ns after vref arrives at tt, ss_cold and
+runs/powerup_vref_late.txt) settles 90.8, 98.8 and 91.5 ns after vref arrives at tt, ss_cold and
 ff_hot, with 8 held cycles and no early clk edge. The model over the whole supply and temperature grid
 at each corner is in runs/model.txt (make model-record), with the trim's reach, the wake-up and the
 accumulated jitter. The datasheet is doc/datasheet.md, with its plots in doc/figures (make plots). The
@@ -145,8 +151,8 @@ the oscillator runs only once vref is valid.
 | layout/ | wasrel_core.tcl, the Magic script of the drawn core, and the step that adds the resistor layers Magic leaves out |
 | rtl/ | the wake-up counter in SystemVerilog (8 cycles by parameter) |
 | flow/ | the counter's configuration, constraints and tracks for the stock OpenROAD flow |
-| benches/ | ngspice decks (osc, wake, pd, powerup, powerup_vref_late, core, pd_entry), their shared fixture, block benches in benches/blocks (comparator, latch, mirror, pin loop, headroom), the d_cosim wrapper, and the configurations of the recorded runs (records.toml, records_core.toml) |
-| wasrel/ | Python: the model, osc, wake, powerup and core-charge post scripts, the trim search, the jitter estimate, the frequency budget, the layout-rule measurement, the counter's cocotb bench, logic driver and flow driver, the datasheet's plots, and the processor-time reading of make record |
+| benches/ | ngspice decks (osc, wake, pd, powerup, powerup_vref_late, core, pd_entry), their shared fixture, block benches in benches/blocks (comparator, latch, mirror, pin loop, headroom), the start study's bias variants and decks in benches/studies, the d_cosim wrapper, and the configurations of the recorded runs (records.toml, records_core.toml) |
+| wasrel/ | Python: the model, osc, wake, powerup and core-charge post scripts, the trim search, the supply-edge bench, the jitter estimate, the frequency budget, the layout-rule measurement, the counter's cocotb bench, logic driver and flow driver, the datasheet's plots, and the processor-time reading of make record |
 | tests/ | pytest tests of that code, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the two configurations, the locked limits (unchanged copies) and the open items |
 | doc/ | the datasheet and its plots (doc/figures, made by make plots), the design review table, the frequency budget and a note for each design failure |
@@ -172,15 +178,16 @@ shortest bench at slow and cold, fast and hot at 1.08 V, and passives against tr
 trim search at ss_cold over four mismatch seeds), `make pd-entry` (power-down entry 1 ns after a
 clk_raw edge), `make budget` (the frequency budget per source), `make model-record` (the model over
 the whole grid at each corner) `make charge-codes` (the osc bench at codes 0 and 31 at tt, ss_cold and
-ff_hot, on the drawn core) and `make vref-late` (the supply ramp with vref 0.5 us late). `make plots` draws the datasheet's plots
+ff_hot, on the drawn core), `make vref-late` (the supply ramp with vref 0.5 us late) and `make start-study`
+(three starts for a filtered mirror gate, in benches/studies, none of them in the product). `make plots` draws the datasheet's plots
 from these records. In runs/crossings.txt the osc bench reads missed on function_tt, a row set at tt
 alone that the crossings run at other corners.
 
 The ramp capacitors are set from the extracted core at tt: 23.15 um x 23.15 um cap_cmim gives
-47.97 MHz at code 16 (make record). The extracted core holds 638 devices, because every mirror unit
+47.96 MHz at code 16 (make record). The extracted core holds 638 devices, because every mirror unit
 and comparator finger is its own device, and that count sets the cost of every whole-oscillator
-run. `make check` runs both configurations at once. In the recorded sign-off they took 115.8 and
-6.1 CPU-minutes, 122 in all against CI's budget of 150, and no command ran past 9 minutes of one
+run. `make check` runs both configurations at once. In the recorded sign-off they took 133.1 and
+6.1 CPU-minutes, 139 in all against CI's budget of 150, and no command ran past 10 minutes of one
 core; each bench's share is in doc/ci-time.rst, and .ci/run prints the wall and processor time of
 the whole check at its end.
 
@@ -198,6 +205,7 @@ the whole check at its end.
 | mirror | deck at 1.08 V, the core charging ramp a through kit-cell phases and one more mirror branch held at the switch node's highest and mid-ramp voltages | top_v, mid_v, top_ua, mid_ua, top_ratio |
 | latch | deck, the latch from every node at 0 V with both comparator outputs high | closed_switches, released_resets |
 | trim | command wasrel.trim: a first guess from code 16, a walk to the bracketing codes, then 8 runs over supply and temperature, each 160 ns in steps of at most 200 ps from the bias's operating point with the start hold's cap set near its trip, one whole cycle measured; each run's operating point is seeded by a short run with 1 GOhm on every node, the run itself has 1 TOhm (doc/failures/trim-start.rst) | trim_code, freq_error_pct, untrimmed_error_pct |
+| edge | command wasrel.edge: the whole oscillator at code 16 from the operating point as the trim bench starts it, the supply stepped by 100 mV in 1 ns at 180 ns (up at tt and ss_cold, down at ff_hot) and back 201 ns later, 582 ns in steps of at most 200 ps | edge_max_change_pct (largest change of one clk_raw period from the mean of the two before the step), first_step_change_pct, second_step_change_pct, settled_period_ns, step_mv |
 | jitter | command wasrel.jitter, .noise on the configured and the schematic netlist, including the difference of the two branch currents | comparator_ps, current_ps, current_own_ps, current_common_ps, reset_ps, period_jitter_ps, and the same with _schematic; the rows take period_jitter_ps and period_jitter_schematic_ps |
 | core (wasrel_core.toml) | deck, the drawn core alone, bias cells from their schematics, phases from kit cells, comparator outputs into a latch cell, post script wasrel.core_charge | charge_ratio for each ramp, at its third closing |
 | rules (wasrel_core.toml) | command wasrel.layout_rules on the core's GDS | see Layout rules |
@@ -239,12 +247,17 @@ terms and the period jitter at tt were (ps rms):
 
 | Term | E | S |
 |---|---|---|
-| comparator | 5.466 | 6.938 |
-| current, one branch | 11.57 | 11.63 |
-| current, branch-own | 6.412 | 6.433 |
-| current, common | 9.627 | 9.689 |
+| comparator | 5.465 | 6.937 |
+| current, one branch | 11.47 | 11.54 |
+| current, branch-own | 6.413 | 6.433 |
+| current, common | 9.514 | 9.585 |
 | reset | 1.684 | 1.690 |
-| period jitter | 22.77 | 23.67 |
+| period jitter | 22.58 | 23.50 |
+
+The rows jitter and jitter_schematic (at most 40 ps) take the period jitter of the configured
+netlist, with the drawn and extracted core, and of the schematic netlist. The project rows
+jitter_aim and jitter_aim_schematic hold the same two figures to 15 ps, the aim once the common
+part is filtered; they are open (signoff/pending).
 
 On the core the decks reach ramp_a and ramp_b, which are labelled in the drawn core, through a copy
 of the core with both ramps as ports.
@@ -356,7 +369,7 @@ result that can't be read makes the command exit with an error and print no figu
 The flow bench, `python -m wasrel.flow`, runs OpenROAD-flow-scripts from $FLOW_HOME on
 flow/config.mk with its work folder in the run folder, then the flow's KLayout DRC, then OpenSTA on
 the routed netlist and parasitics with the slow and then the fast Liberty loaded alone, each with a
-derate of 0.95 early and 1.05 late. The clock on clk_raw is 12 ns, against 16.1 ns for code 31 at
+derate of 0.95 early and 1.05 late. The clock on clk_raw is 12 ns, against 15.9 ns for code 31 at
 ff_hot, the fastest clk_raw in the model over the whole grid (runs/model.txt). pd and por are false paths, and en and ready must settle before the next rising edge.
 
 | Figure | Source |

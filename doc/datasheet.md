@@ -63,25 +63,26 @@ schematics, M a model figure. E and S figures come from the sign-off run that `m
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
-| Frequency at code 16 (E) | 40 to 57.6; 46.56 to 49.44 at tt | 47.97 | 43.02 | 53.88 | MHz |
+| Frequency at code 16 (E) | 40 to 57.6; 46.56 to 49.44 at tt | 47.96 | 43.02 | 53.86 | MHz |
 | Code picked at 1.2 V, 27 C (E) | | 16 | 26 | 7 | |
-| Error after trim, 1.08 to 1.32 V, -40 to 105 C (E) | 3 (stretch 1.5) | 0.31 | 0.73 | 0.64 | % |
-| Error after trim over the same grid, code picked in the model (M) | | 0.61 | 0.60 | 0.30 | % |
-| Untrimmed error at code 16 (E) | reported | 0.07 | 10.10 | 12.12 | % |
-| Model against transistors at codes 0, 16, 31, model bench (M, E) | 1 | 0.37 | 0.63 | 0.31 | % |
+| Error after trim, 1.08 to 1.32 V, -40 to 105 C (E) | 3 (stretch 1.5) | 0.32 | 0.72 | 0.61 | % |
+| Error after trim over the same grid, code picked in the model (M) | | 0.58 | 0.60 | 0.39 | % |
+| Untrimmed error at code 16 (E) | reported | 0.08 | 10.11 | 12.09 | % |
+| Model against transistors at codes 0, 16, 31, model bench (M, E) | 1 | 0.37 | 0.64 | 0.29 | % |
 | Largest and smallest trim step, steps bench (M) | 2.0 and 0.5 (project) | 1.48, 0.96 | 1.49, 0.96 | 1.47, 0.95 | % |
-| Duty cycle (E) | 47 to 53 | 49.61 | 49.33 | 49.73 | % |
-| Duty cycle, 16 mismatch samples at tt (E) | 47 to 53 | 48.91 to 50.30 | | | % |
-| Charge ratio in 200 ps, ramps a and b (E) | 0.7 to 1.3 | 0.932, 0.953 | 0.933, 0.946 | 0.986, 1.026 | |
-| Charge ratio, the drawn core alone (E) | 0.7 to 1.3 | 0.976 to 1.166 over the three corners | | | |
-| Active supply current (E) | 600 at tt | 352.9 | 304.8 | 441.1 | uA |
-| Power-down supply current (E) | 2 at ff_hot | | | 1.16 | uA |
-| Wake-up, pd release to clk's first whole cycle (E) | 500 | 340.5 | 396.7 | 294.6 | ns |
-| Wake-up at code 16, model bench (M) | | 337.6 | 391.1 | 292.5 | ns |
-| Narrowest output pulse after release (E) | 40 | 49.40 | 49.04 | 49.58 | % of period |
-| Narrowest clk_raw pulse after release, 16 mismatch samples (E) | 40 | 48.68 (osc bench) | 48.42 (wake bench) | | % of period |
-| Start from a supply ramp, vdd at 1.08 V to clk_raw (E) | 500 | 27.4 | 44.7 | 26.6 | ns |
-| Period jitter, estimate from .noise (E; S) | 40 (stretch 20) | 22.77; 23.67 | | | ps rms |
+| Duty cycle (E) | 47 to 53 | 49.56 | 49.27 | 49.67 | % |
+| Duty cycle, 16 mismatch samples at tt (E) | 47 to 53 | 48.75 to 50.20 | | | % |
+| Charge ratio in 200 ps, ramps a and b (E) | 0.7 to 1.3 | 0.920, 0.940 | 0.908, 0.918 | 0.986, 1.023 | |
+| Charge ratio, the drawn core alone (E) | 0.7 to 1.3 | 0.990 to 1.197 over the three corners | | | |
+| Active supply current (E) | 600 at tt | 358.5 | 309.8 | 447.2 | uA |
+| Power-down supply current (E) | 2 at ff_hot | | | 1.17 | uA |
+| Wake-up, pd release to clk's first whole cycle (E) | 500 | 343.4 | 399.4 | 295.6 | ns |
+| Wake-up at code 16, model bench (M) | | 340.4 | 393.7 | 293.4 | ns |
+| Narrowest output pulse after release (E) | 40 | 49.35 | 48.99 | 49.53 | % of period |
+| Narrowest clk_raw pulse after release, 16 mismatch samples (E) | 40 | 48.52 (osc bench) | 48.45 (wake bench) | | % of period |
+| Start from a supply ramp, vdd at 1.08 V to clk_raw (E) | 500 | 38.9 | 29.4 | 22.3 | ns |
+| Period jitter, estimate from .noise (E; S) | 40 (stretch 20); 15 (project aim) | 22.58; 23.50 | | | ps rms |
+| Largest change of one period, 100 mV supply step in 1 ns (E) | 1 (project aim) | 4.00 | 4.66 | 3.69 | % |
 | Pin loop phase margin, 0.2 pF on iref (S, E core) | 45 (project) | 70.3 | 76.6 | 62.0 | deg |
 | iref pin voltage (S, E core) | 200 (project) | 394.9 | 390.2 | 398.9 | mV |
 | One comparator's current and delay (S) | 100 and 1000 (project) | 71.3, 652 | 69.3, 789 | 75.8, 406 | uA, ps |
@@ -89,10 +90,10 @@ schematics, M a model figure. E and S figures come from the sign-off run that `m
 
 The figures at other supplies and temperatures, and at every code, are in runs/model.txt (model) and
 runs/trim_grid.txt (extracted). At the crossings that the ranges allow (ff at 1.08 V and 105 C, and
-the passives against the transistors) the whole oscillator keeps a charge ratio of 0.933 to 1.138 and
-a narrowest pulse after release of 48.86 to 49.64%, and the drawn core alone 0.962 to 1.269 (make
-crossings, runs/crossings.txt). At codes 0 and 31 the charge ratio is 0.790 to 0.907 at code 0 and
-1.012 to 1.107 at code 31 over the three corners (lowest at ss_cold, code 0), and 0.984 to 1.225 at
+the passives against the transistors) the whole oscillator keeps a charge ratio of 0.908 to 1.132 and
+a narrowest pulse after release of 48.80 to 49.59%, and the drawn core alone 0.970 to 1.297 (make
+crossings, runs/crossings.txt). At codes 0 and 31 the charge ratio is 0.766 to 0.901 at code 0 and
+0.997 to 1.106 at code 31 over the three corners (lowest at ss_cold, code 0), and 0.980 to 1.221 at
 ff, 1.08 V, 105 C, within 0.7 to 1.3 everywhere (make charge-codes, runs/charge_codes.txt); the ratio
 falls with the mirror current (doc/failures/charge-ratio-codes.rst).
 
@@ -105,13 +106,13 @@ model-record):
 
 | Corner | Code 0 | Code 31 | Code for 48 MHz | Steps |
 |---|---|---|---|---|
-| tt | 38.77 MHz (-19.2%) | 55.92 MHz (+16.5%) | 16 | 0.97 to 1.48% |
-| ss_cold | 34.84 MHz (-27.4%) | 50.34 MHz (+4.9%) | 26 | 0.97 to 1.49% |
-| ff_hot | 43.51 MHz (-9.4%) | 62.67 MHz (+30.6%) | 7 | 0.96 to 1.47% |
+| tt | 38.78 MHz (-19.2%) | 55.92 MHz (+16.5%) | 16 | 0.96 to 1.48% |
+| ss_cold | 34.85 MHz (-27.4%) | 50.33 MHz (+4.9%) | 26 | 0.97 to 1.49% |
+| ff_hot | 43.54 MHz (-9.3%) | 62.68 MHz (+30.6%) | 7 | 0.96 to 1.47% |
 
 The slow corner reaches least far up. Over four fixed mismatch seeds at ss_cold the trim search on the
-extracted core picks codes 24 to 26 and leaves 0.49 to 0.82% over supply and temperature (make
-crossings, runs/crossings.txt), so five codes or more stay above the highest pick.
+extracted core picks codes 23 to 26 and leaves 0.78 to 0.88% over supply and temperature (make
+crossings, runs/crossings.txt), so five codes stay above the highest pick.
 
 ## Wake-up and power-down
 
@@ -125,22 +126,44 @@ the next falling edge, so clk passes whole pulses. pd or por resets the counter 
 In power-down the iref pin is disconnected and clamped to vss, every mirror device is off, both ramps
 are held at vss, the latch is at reset and clk_raw and clk are low.
 
+## Supply steps
+
+A step of the supply moves the mirror's gate vbp with it only as far as its capacitance goes to vdd.
+Part of it goes to nodes that stay with vss, the comparator tails' overlap among them, so a fast step
+shifts the mirror current until the reference diode has recharged the gate, and the period that
+holds the step is long or short. The cascode gate vbpc has 0.49 pF of MIM to vdd, so that it follows
+the supply as the mirror's sources do. With the supply stepping by 100 mV in 1 ns and back,
+each level held 200 ns, the largest change of one clk_raw period from the settled one after each
+step, in percent with its sign, is (edge bench, make record, E):
+
+| Corner | Step | After the step | After the step back |
+|---|---|---|---|
+| tt | +100 mV | -4.00 | +2.12 |
+| ss_cold | +100 mV | -4.66 | +2.47 |
+| ff_hot | -100 mV | +3.15 | -3.69 |
+
+The largest is 4.66% at ss_cold. The project's aim is 1%, and it is not met: the mirror gate's filter
+and decoupling are not built (doc/failures/quiet-bias-start.rst). While a level is held, the period
+settles at the frequency that the trim grid gives for that supply.
+
 ## Jitter
 
 ngspice has no periodic noise analysis, so the jitter figures are estimates from .noise: the
 comparator's input noise and the reset switch's kT/C over the ramp slope, and the ramp current's noise
 integrated over the interval. The current's noise is split into a part of each branch's own and a
 part common to both (the iref sink, the reference and the pin amplifier), and the period jitter adds
-the common part of the two half periods linearly, an upper bound above 1/T. At tt that is 22.77 ps
-on the extracted core and 23.67 ps on the schematic (comparator 5.5 ps, current 11.6 ps of which
-6.4 ps branch-own and 9.6 ps common, reset 1.7 ps a half period). The model's accumulated jitter at
+the common part of the two half periods linearly, an upper bound above 1/T. At tt that is 22.58 ps
+on the extracted core and 23.50 ps on the schematic (comparator 5.5 ps, current 11.5 ps of which
+6.4 ps branch-own and 9.5 ps common, reset 1.7 ps a half period; jitter bench, make
+record). The common part is most of it, and a filter on the mirror's gate below the oscillator's
+frequency would take the period jitter to about 15 ps, the project's aim, which is not met yet. The model's accumulated jitter at
 the code picked at each corner's own supply and temperature (runs/model.txt, model figures):
 
 | Cycles | 1 | 2 | 5 | 10 | 20 | 50 | 100 | 200 | 500 | 1000 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, code 16, 1.2 V, 27 C | 21.5 | 35.2 | 65.3 | 103.7 | 167.7 | 327.8 | 553.0 | 928.5 | 1744.6 | 2507.7 |
-| ss_cold, code 26, 1.08 V, -40 C | 20.8 | 34.4 | 64.2 | 103.1 | 169.0 | 336.0 | 572.4 | 967.7 | 1827.9 | 2631.5 |
-| ff_hot, code 7, 1.32 V, 105 C | 22.6 | 36.6 | 67.0 | 105.0 | 167.0 | 319.3 | 531.4 | 883.7 | 1648.4 | 2366.6 |
+| tt, code 16, 1.2 V, 27 C | 21.3 | 35.1 | 65.3 | 103.6 | 167.6 | 327.7 | 552.8 | 928.1 | 1744.0 | 2507.2 |
+| ss_cold, code 26, 1.08 V, -40 C | 20.7 | 34.3 | 64.2 | 103.1 | 169.0 | 336.0 | 572.4 | 967.7 | 1827.9 | 2631.5 |
+| ff_hot, code 7, 1.32 V, 105 C | 22.5 | 36.5 | 66.9 | 104.9 | 166.8 | 319.0 | 530.9 | 882.8 | 1647.1 | 2365.3 |
 
 (ps rms)
 
@@ -156,7 +179,7 @@ the square root of the cycles.
 - **vref.** vref drives only gates and has 1 pF on the macro, which holds it through the comparators'
   kickback with a 1 kOhm source. vref must be valid before pd is released, because the mirror
   current follows it and the oscillator starts only once it is there. With the supply ramping and
-  pd low, a vref that arrives 0.5 us late still gives a clean start: clk_raw settles 91 to 116 ns
+  pd low, a vref that arrives 0.5 us late still gives a clean start: clk_raw settles 91 to 99 ns
   after vref arrives and the counter holds 8 cycles (runs/powerup_vref_late.txt).
 - **por during a supply ramp.** Only pd and por reset the counter. If the supply ramps with pd low,
   hold por high until the supply is good; the powerup bench releases it 20 ns after the ramp ends
