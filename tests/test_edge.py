@@ -153,20 +153,23 @@ def test_supply_wave_holds_each_level():
     assert edge.step_times() == pytest.approx((times[1] * 1e-9, times[3] * 1e-9))
 
 
-def test_corner_conditions_from_the_header(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* ss_cold\n.option seed=1 method=gear reltol=1e-4\n.temp -40\n.param vdd=1.08\n")
-    assert edge.corner_conditions(header) == (1.08, -40.0)
-    header.write_text("* ss_cold\n.temp -40\n")
-    with pytest.raises(edge.EdgeError):
-        edge.corner_conditions(header)
-    with pytest.raises(edge.EdgeError):
-        edge.corner_conditions(tmp_path / "missing.spice")
+def test_supply_outside_the_range_fails_before_any_run(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.5")
+    assert edge.main([]) == 1
+    assert list(tmp_path.iterdir()) == []
 
 
 def test_edge_without_signoff_environment_fails(monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
+    assert edge.main([]) == 2
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", ".")
     assert edge.main([]) == 2
 
 

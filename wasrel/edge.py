@@ -3,13 +3,12 @@
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from wasrel import trim
+from wasrel import model, trim
 from wasrel.waves import WaveError, crossings, signal
 
 CODE = 16
@@ -30,22 +29,6 @@ RUN_NS = STEP_NS + 2 * (EDGE_NS + HOLD_NS)
 
 class EdgeError(Exception):
     """A run that failed, or a clock too short or garbled to judge."""
-
-
-def corner_conditions(header):
-    """Supply and temperature from the corner header's .param vdd and .temp lines."""
-    try:
-        text = Path(header).read_text()
-    except OSError as error:
-        raise EdgeError(f"no corner header to read ({error})") from None
-    vdd = re.findall(r"^\.param\s+vdd\s*=\s*(\S+)", text, re.MULTILINE | re.IGNORECASE)
-    temp = re.findall(r"^\.temp\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
-    if len(vdd) != 1 or len(temp) != 1:
-        raise EdgeError(f"{header}: {len(vdd)} .param vdd and {len(temp)} .temp lines, one of each needed")
-    try:
-        return float(vdd[0]), float(temp[0])
-    except ValueError:
-        raise EdgeError(f"{header}: vdd {vdd[0]} or temperature {temp[0]} is not a number") from None
 
 
 def in_range(level):
@@ -149,15 +132,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        work = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"error: {missing} is not set; the edge bench runs under signoff", file=sys.stderr)
+        header, netlist, work, _, vdd, temp = model.environment()
+    except model.ModelError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 2
 
     try:
-        vdd, temp = corner_conditions(header)
         step = step_size(vdd)
         runner = trim.Runner(work, header, netlist, os.getcwd())
         waves = runner.waves(CODE, vdd, temp, supply=supply_wave(vdd, step), run_ns=RUN_NS, bench="edge")
