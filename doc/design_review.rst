@@ -476,6 +476,12 @@ runs/signoff_run.txt and runs/signoff_figures.txt, unless a row names another ru
      - serious
      - Sizes C at 6 pF or more for the plan's form; it does not solve the start.
      - The jitter and edge benches at the chosen capacitance.
+   * - W1
+     - README and datasheet left out the benches' sink drift from the error after trim, the startup
+       row's 1 us ramp, and that the trim is of the current.
+     - minor
+     - Stated in both.
+     - README.md, doc/datasheet.md.
 
 Findings found sound in the plan (the frequency equation and trim reach, the latch polarity and
 release order, the charge switch staying off when its source and drain swap, the leakage of the

@@ -2,8 +2,9 @@
 
 Wasrel is a 48 MHz relaxation-oscillator hard macro on IHP SG13G2 (sg13_lv devices) for the core
 clock of a microcontroller. It runs from 1.08 to 1.32 V and -40 to 105 C, takes a 10 uA reference
-current and a 0.4 V reference from the SoC, has a 5-bit trim of +/-20%, a power-down pin and a
-wake-up counter that holds the clock off until the oscillator has settled.
+current and a 0.4 V reference from the SoC, has a 5-bit trim of the charging current (+/-20%, and
+less in frequency, as the Trim table of doc/datasheet.md gives), a power-down pin and a wake-up
+counter that holds the clock off until the oscillator has settled.
 
 Two ramp capacitors are charged in turn by a trimmed mirror current. Each ramp is compared with
 vref, and the comparator that fires flips an SR latch, which resets that ramp and starts the
@@ -53,7 +54,7 @@ runs/signoff_core_run.txt for signoff/wasrel_core.toml. Corners are tt (1.2 V, 2
 |---|---|---|---|---|---|
 | function_tt: frequency at code 16 (E) | 46.56 to 49.44 MHz | 47.96 | | | met |
 | function_corners: frequency at code 16 (E) | 40 to 57.6 MHz | 47.96 | 43.02 | 53.86 | met |
-| freq_error: error after trim over supply and temperature (E) | at most 3% (stretch 1.5%) | 0.32 (code 16) | 0.72 (code 26) | 0.61 (code 7) | met, stretch met |
+| freq_error: error after trim over supply and temperature (E), with the benches' sink drift | at most 3% (stretch 1.5%) | 0.32 (code 16) | 0.72 (code 26) | 0.61 (code 7) | met, stretch met |
 | untrimmed error at code 16 (E, reported) | none | 0.08% | 10.11% | 12.09% | reported |
 | duty (E) | 47 to 53% | 49.56 | 49.27 | 49.67 | met |
 | duty_mismatch, 16 samples at tt (E) | 47 to 53% | 48.75 to 50.20 | | | met |
@@ -63,7 +64,7 @@ runs/signoff_core_run.txt for signoff/wasrel_core.toml. Corners are tt (1.2 V, 2
 | idd_pd (E) | at most 2 uA | | | 1.17 | met |
 | wake, on clk (E) | at most 500 ns | 343.4 | 399.4 | 295.6 | met |
 | wake_min_pulse (E) | at least 40% | 49.35 | 48.99 | 49.53 | met |
-| startup, from vdd at 1.08 V (E) | at most 500 ns | 38.9 | 29.4 | 22.3 | met |
+| startup, from vdd at 1.08 V on a 1 us supply ramp (E) | at most 500 ns | 38.9 | 29.4 | 22.3 | met |
 | jitter and jitter_schematic: period jitter, common current noise added linearly (estimate from .noise) | at most 40 ps (stretch 20) | 22.58 (E), 23.50 (S) | | | met; stretch missed |
 | model_agreement, worst of codes 0, 16 and 31 (M against E) | at most 1% | 0.37 | 0.64 | 0.29 | met |
 | logic_bench, failures over 1800 releases on 9 model clocks | 0 | 0 | | | met |
@@ -75,7 +76,12 @@ runs/signoff_core_run.txt for signoff/wasrel_core.toml. Corners are tt (1.2 V, 2
 | iref_ua into the macro (E, printed) | none | 9.99 | 9.78 | 10.18 | reported |
 
 E marks a figure on the extracted core (the other cells as schematics), S on schematics and M a
-model figure. Project rows, in the same runs:
+model figure. The error after trim includes the drift of the benches' iref sink, whose current rises
+with temperature while the macro's frequency at a fixed current falls, so a reference current that
+is flat over temperature leaves a larger error and may pick a neighbouring code. On the startup
+row's 1 us ramp the bias and the start hold have run before vdd reaches 1.08 V. A fast ramp starts
+as a pd release does, because the bias and the start hold only begin once the supply is there
+(Wake-up and power-down in doc/datasheet.md). Project rows, in the same runs:
 
 | Project row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -214,7 +220,8 @@ the whole check at its end.
 | logic | command wasrel.logic, the counter's RTL in Icarus: cocotb bench on the model's clocks (runs/model_clocks.json), and the reset test | failures, unknown_outputs, cases, checks |
 | flow | command wasrel.flow, the counter through the stock OpenROAD flow, then OpenSTA at each Liberty corner | violations, setup_slack_ns, hold_slack_ns and their parts |
 
-Every bench of the whole macro sinks iref through a kit NMOS mirror fed with 10 uA, with 10 MOhm beside it, feeds
+Every bench of the whole macro sinks iref through a 1:1 kit NMOS mirror (sg13_lv_nmos, W 4 um,
+L 2 um, two fingers each side) fed with an ideal 10 uA, with 10 MOhm beside it, feeds
 vref and the digital pins through 1 kOhm with 50 ps edges, loads clk with 50 fF and clk_raw with
 a kit buffer. The counter runs in Icarus through d_cosim, and its en reaches the macro through a
 kit sg13g2_buf_1.

@@ -49,9 +49,11 @@ capacitor when the switch closes and none is taken from it.
 | vref source resistance | | 1 | | kOhm |
 | Load on clk | | 50 | | fF |
 
-The specification's rows are held on these benches: iref sunk by a kit NMOS mirror fed with 10 uA,
-with 10 MOhm beside it; vref and the digital pins through 1 kOhm with 50 ps edges; clk loaded with
-50 fF and clk_raw with a kit buffer.
+The specification's rows are held on these benches: iref sunk by a 1:1 kit NMOS mirror
+(sg13_lv_nmos, W 4 um, L 2 um, two fingers each side) fed with an ideal 10 uA, with 10 MOhm beside
+it; vref and the digital pins through 1 kOhm with 50 ps edges; clk loaded with 50 fF and clk_raw
+with a kit buffer. The sink's current rises with temperature, while the macro's frequency at a fixed
+current falls with it, so the sink cancels part of the macro's drift.
 
 ## Characteristics
 
@@ -65,7 +67,7 @@ schematics, M a model figure. E and S figures come from the sign-off run that `m
 |---|---|---|---|---|---|
 | Frequency at code 16 (E) | 40 to 57.6; 46.56 to 49.44 at tt | 47.96 | 43.02 | 53.86 | MHz |
 | Code picked at 1.2 V, 27 C (E) | | 16 | 26 | 7 | |
-| Error after trim, 1.08 to 1.32 V, -40 to 105 C (E) | 3 (stretch 1.5) | 0.32 | 0.72 | 0.61 | % |
+| Error after trim, 1.08 to 1.32 V, -40 to 105 C, with the benches' sink drift (E) | 3 (stretch 1.5) | 0.32 | 0.72 | 0.61 | % |
 | Error after trim over the same grid, code picked in the model (M) | | 0.58 | 0.60 | 0.39 | % |
 | Untrimmed error at code 16 (E) | reported | 0.08 | 10.11 | 12.09 | % |
 | Model against transistors at codes 0, 16, 31, model bench (M, E) | 1 | 0.37 | 0.64 | 0.29 | % |
@@ -80,7 +82,7 @@ schematics, M a model figure. E and S figures come from the sign-off run that `m
 | Wake-up at code 16, model bench (M) | | 340.4 | 393.7 | 293.4 | ns |
 | Narrowest output pulse after release (E) | 40 | 49.35 | 48.99 | 49.53 | % of period |
 | Narrowest clk_raw pulse after release, 16 mismatch samples (E) | 40 | 48.52 (osc bench) | 48.45 (wake bench) | | % of period |
-| Start from a supply ramp, vdd at 1.08 V to clk_raw (E) | 500 | 38.9 | 29.4 | 22.3 | ns |
+| Start from a 1 us supply ramp, vdd at 1.08 V to clk_raw (E) | 500 | 38.9 | 29.4 | 22.3 | ns |
 | Period jitter, estimate from .noise (E; S) | 40 (stretch 20); 15 (project aim) | 22.58; 23.50 | | | ps rms |
 | Largest change of one period, 100 mV supply step in 1 ns (E) | 1 (project aim) | 4.00 | 4.66 | 3.69 | % |
 | Pin loop phase margin, 0.2 pF on iref (S, E core) | 45 (project) | 70.3 | 76.6 | 62.0 | deg |
@@ -88,10 +90,14 @@ schematics, M a model figure. E and S figures come from the sign-off run that `m
 | One comparator's current and delay (S) | 100 and 1000 (project) | 71.3, 652 | 69.3, 789 | 75.8, 406 | uA, ps |
 | Core area (drawn) | reported | 3402 | | | um2 |
 
-The figures at other supplies and temperatures, and at every code, are in runs/model.txt (model) and
-runs/trim_grid.txt (extracted). At the crossings that the ranges allow (ff at 1.08 V and 105 C, and
-the passives against the transistors) the whole oscillator keeps a charge ratio of 0.908 to 1.132 and
-a narrowest pulse after release of 48.80 to 49.59%, and the drawn core alone 0.970 to 1.297 (make
+The error after trim includes the drift of the benches' iref sink, so a reference current that is
+flat over temperature leaves a larger error and may pick a neighbouring code. On the 1 us ramp of
+the start row the bias and the start hold have run before vdd reaches 1.08 V. A fast ramp starts as
+a pd release does, because the bias and the start hold only begin once the supply is there
+(Wake-up and power-down). The figures at other supplies and temperatures, and at every code, are in
+runs/model.txt (model) and runs/trim_grid.txt (extracted). At the crossings that the ranges allow
+(ff at 1.08 V and 105 C, and the passives against the transistors) the whole oscillator keeps a
+charge ratio of 0.908 to 1.132 and a narrowest pulse after release of 48.80 to 49.59%, and the drawn core alone 0.970 to 1.297 (make
 crossings, runs/crossings.txt). At codes 0 and 31 the charge ratio is 0.766 to 0.901 at code 0 and
 0.997 to 1.106 at code 31 over the three corners (lowest at ss_cold, code 0), and 0.980 to 1.221 at
 ff, 1.08 V, 105 C, within 0.7 to 1.3 everywhere (make charge-codes, runs/charge_codes.txt); the ratio
