@@ -93,15 +93,16 @@ schematics, M a model figure. E and S figures come from the sign-off run that `m
 The error after trim includes the drift of the benches' iref sink, so a reference current that is
 flat over temperature leaves a larger error and may pick a neighbouring code. On the 1 us ramp of
 the start row the bias and the start hold have run before vdd reaches 1.08 V. A fast ramp starts as
-a pd release does, because the bias and the start hold only begin once the supply is there
-(Wake-up and power-down). The figures at other supplies and temperatures, and at every code, are in
+a pd release does, because the bias and the start hold only begin once the supply is there (Wake-up
+and power-down). The figures at other supplies and temperatures, and at every code, are in
 runs/model.txt (model) and runs/trim_grid.txt (extracted). At the crossings that the ranges allow
 (ff at 1.08 V and 105 C, and the passives against the transistors) the whole oscillator keeps a
-charge ratio of 0.908 to 1.132 and a narrowest pulse after release of 48.80 to 49.59%, and the drawn core alone 0.970 to 1.297 (make
-crossings, runs/crossings.txt). At codes 0 and 31 the charge ratio is 0.766 to 0.901 at code 0 and
-0.997 to 1.106 at code 31 over the three corners (lowest at ss_cold, code 0), and 0.980 to 1.221 at
-ff, 1.08 V, 105 C, within 0.7 to 1.3 everywhere (make charge-codes, runs/charge_codes.txt); the ratio
-falls with the mirror current (doc/failures/charge-ratio-codes.rst).
+charge ratio of 0.908 to 1.132 and a narrowest pulse after release of 48.80 to 49.59%, and the drawn
+core alone 0.970 to 1.297 (make crossings, runs/crossings.txt). At codes 0 and 31 the charge ratio
+is 0.766 to 0.901 at code 0 and 0.997 to 1.106 at code 31 over the three corners (lowest at ss_cold,
+code 0), and 0.980 to 1.221 at ff, 1.08 V, 105 C, within 0.7 to 1.3 everywhere (make charge-codes,
+runs/charge_codes.txt); the ratio falls with the mirror current
+(doc/failures/charge-ratio-codes.rst).
 
 ## Trim
 
